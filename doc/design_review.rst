@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan of qmix was read against its requirements by readers who had no part in it, and their
+findings are listed below in the project's terms. Each row names the case that fails, the change
+made to the design, and the bench, test or fault that will show the change holds. A cover that is
+not built yet is named as it will be named, and its item stays in signoff/pending until it exists.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 22 18
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - Gate biases from diode-connected replicas set the core current short.
+     - serious
+     - A diode-connected M1 replica runs at Vds = Vgs while M1 runs at a drain of about 0.19 V.
+       At tt a VGM of 0.616 V then gives 0.72 mA instead of 1.0 mA, the gain drops from 6.0 to
+       5.0 dB, and M3 loses a third of its current and of its g3.
+     - VGM and VAUX come from a scaled replica of a whole branch (M1 and M3 under an npn13G2),
+       servoed at the core's drain voltage.
+     - bench bias_op (M1 and M3 currents within 5 % of design at all ten corners), and bench
+       conversion run with the bias block. Not built yet (unbuilt:netlist:qmix_bias).
+   * - 2
+     - A stack of Vbe over a diode nmos for VLOCM does not fit in the supply.
+     - serious
+     - The stack needs 1.38 V at tt and 1.54 V at ss_cold, above the 1.2 V and 1.08 V supplies,
+       so VLOCM would follow VDD.
+     - VLOCM is Vbe at the core's density plus an rppd drop for the drain target, and stays below
+       VDD less the saturation voltage of its PMOS source.
+     - bench bias_op, which prints VLOCM and the saturation margin of its mirror at ss_cold and
+       ff_hot. Not built yet.
+   * - 3
+     - No VLOCM met both headroom rules of the first plan.
+     - serious
+     - The emitter rule needed VLOCM of 0.98 V or more at ss_cold, the fixed 0.4 V base-collector
+       rule allowed at most 0.93 V, yet a switch at Vbc = +0.5 V and 1 mA still has Ic/Ie of 0.9987.
+     - The drain is held at 0.25 V or more, and the fixed Vbc rule is replaced by Ic/Ie of at least
+       0.99 for the conducting switch in simulation.
+     - bench conversion, which prints the lowest drain voltage, the largest Vbc and the lowest
+       Ic/Ie at each corner. Not built yet (unbuilt:bench:conversion).
+   * - 4
+     - The gain budget was wrong and left out the IF load.
+     - moderate
+     - 12 mS × 700 Ω × sqrt(2)/pi is 11.5 dB, not 8 dB. M1 gives 9.2 mS at 1 mA, and the 5 kΩ
+       IF load on each side costs 1.1 dB, so the first estimate of 7.9 dB is about 6.8 dB at tt
+       and 6.2 dB at ss_cold.
+     - The budget is computed in henquad.analysis.budget with the IF load and simulated gm, and
+       M1's density is chosen to keep 7 dB at ss_cold.
+     - the budget's gain against bench conversion at tt, within 1 dB, recorded in
+       doc/prelayout.rst; spec row conversion_gain at ss_cold. Not built yet.
+   * - 5
+     - Supply current peaks at ff_hot, which is a CI corner.
+     - serious
+     - The constant-gm reference gives I ∝ 1/(mobility × Rs²), so bcs rppd at ff_hot raises the
+       current 1.2 to 1.5 times, from 2.15 mA to 2.7 to 3.2 mA.
+     - The typical current is set near 2.0 mA, the reference device has M1's length and density,
+       the mirrors are cascoded, and the budget is taken at ff_hot and ff_hot_low.
+     - spec row supply_current (conversion.idd_ma) at ff_hot, and bench bias_op at all ten
+       corners. Not built yet.
+   * - 6
+     - The kit's HBT mismatch breaks the I/Q amplitude Monte Carlo.
+     - serious
+     - The kit gives every npn13G2 instance an area sigma of 10 % whatever its Nx. With one
+       instance a switch, mean ± 3 sigma is about ±0.6 dB, and a 40-sample run passes 0.5 dB for
+       96 % of seeds.
+     - Each switch is four repeated npn13G2 instances of Nx = 2 (about 0.3 dB), with an imbalance
+       budget in henquad.analysis.budget.
+     - switch_quad, drawn with four instances a switch and checked by drc, lvs and pex, and the
+       pytest tests tests/test_hbt.py::test_collector_and_base_paths_are_equal and
+       test_emitter_paths_are_equal; spec row iq_amplitude_mismatch (40 samples) and the fault
+       npn_half_emitter, not built yet.
+   * - 7
+     - Removing the MGTR auxiliary device does not break IIP3.
+     - serious
+     - M1 alone gives +6 to +14 dBm at tt and more at ss_cold, against +2 dBm. At W = 40 um and
+       1 mA its g3 is positive at Vds = 0.3 V, where a weak-inversion M3 cannot cancel it, and at
+       ss_cold M3 can over-cancel.
+     - M1's density is chosen so that g3 is negative at every CI corner, and henquad.analysis.mgtr
+       gives the IIP3 with and without M3 at each corner. The fault stays listed with its figure
+       unless a goal at the MGTR's figure catches it.
+     - the mgtr table in doc/analysis.rst, and the fault mgtr_aux_removed at the three CI corners.
+       Not built yet.
+   * - 8
+     - The wake measure passes a mixer that never wakes, and the injector is armed in power-down.
+     - serious
+     - With the reference stuck at zero current the final envelope is the power-down residue, so
+       t_wake comes out near zero. PD parks the PMOS gate line at VDD, which fires the start-up
+       injector, which then draws more than 2 uA into the PD pulls.
+     - The specification has wake_final_gain (6 dB or more). The wake post script fails when the
+       power-down envelope is not 20 dB below the final one or when no settling time is found. PD
+       opens a series switch in the injector.
+     - tests/cases with the reference dead and with PD held high, both refused by the wake post
+       script; the fault startup_ungated; bench powerdown at ff_hot and ss_cold. Not built yet.
+   * - 9
+     - Probes of inner nets are void under a layout fault.
+     - moderate
+     - vce_max_v probes the drain nets, which are not labelled in the top cell, so the fault
+       wake_cap_tenfold voids the run instead of failing wake_time.
+     - DP and DN are labelled on metal in qmix and listed in layout/manifest.toml.
+     - the fault wake_cap_tenfold printing t_wake_us above 2 us. Not built yet.
