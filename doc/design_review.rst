@@ -107,3 +107,54 @@ Findings on the plan
        wake_cap_tenfold voids the run instead of failing wake_time.
      - DP and DN are labelled on metal in qmix and listed in layout/manifest.toml.
      - the fault wake_cap_tenfold printing t_wake_us above 2 us. Not built yet.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan raised three cases. The shortest simulation that could show each
+was run on one core side at one corner (studies/review_cases, README.rst there gives the decks,
+the windows and the limits of each study). None of the parts concerned is built yet, so each
+case changes the plan as stated below and stays on signoff/pending under its own miss row until
+the part that covers it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 26 20
+
+   * - case
+     - finding
+     - what was run and found
+     - change to the plan
+     - covered by
+   * - 1
+     - A replica whose npn13G2 base sits at the static VLOCM does not see the core's drain
+       voltage, because the conducting base of the core rides on the LO.
+     - case1_ss_cold.sp and case1_tt.sp, an ideal servo on a full-size replica under one switch.
+       The replica's drain was 0.153 V at ss_cold against a core mean of 0.257 V, and the core
+       carried 1.13 times the intended current (1.14 at tt). The review's estimate of 1.5 times
+       was not reproduced. The replica's switch was also saturated, its collector 0.70 V below
+       its base, because it sat under a full load.
+     - The replica must reproduce the core's drain voltage with the LO applied and hold M1 and M3
+       within 5 % of design at every corner, with its switch out of saturation. The way to reach
+       it (a scaled quad on the LO nets, or a VLOCM set against the LO's mean lift) is chosen
+       with the bias netlist.
+     - bench bias_op at all ten corners and bench conversion with the bias block;
+       miss:review_replica_static_base until then.
+   * - 2
+     - The crossings run only each block's shortest bench, and only after layout, so most binding
+       rows are never checked there.
+     - Nothing was simulated, because the bias block that sets the current at ss_low_passives
+       does not exist yet. The reasoning holds: at ss_low_passives the bcs rppd raises both the
+       current and the load drop above those of ss_cold at the same supply.
+     - Every binding row runs at all seven crossings on the schematic before the mixer layout
+       starts, and again on the extracted netlist before the corners close.
+     - the crossings study in doc/crossings.rst; miss:review_crossings_shortest until then.
+   * - 3
+     - No bench enters power-down from operation, so hbt_vce can pass without its riskiest edge.
+     - case3_ff_hot.sp, one side at ff_hot with ideal bias sources released at PD and 2 um nmos
+       pulls. The gate fell ahead of the bases and the drain went to −0.072 V, and the largest
+       Vce was 1.401 V, 0.10 V under the 1.5 V limit. With the LO still on, the settled
+       power-down held Vce at 1.374 V, above the 1.32 V of the plan's budget.
+     - The wake bench also raises PD after its settled interval, with LO and RF on, and
+       vce_max_v is taken over that edge too. The wake-time and final-gain windows end before it.
+     - bench wake and spec row hbt_vce; miss:review_pd_entry_vce until then.
