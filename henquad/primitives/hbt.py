@@ -45,13 +45,11 @@ def switch_quad(kit, layout, nx=2, instances=4, name="hbt_quad"):
     device = kit.pcell(layout, "npn13G2", Nx=nx)
     pins = terminals(layout, device, kit)
     extent = device.dbbox()
-    drawing = Drawing(kit, layout, None)
+    quadrant = layout.create_cell(f"{name}_switch")
+    drawing = Drawing(kit, layout, quadrant)
     space = drawing.snap(max(kit.rule("pSD_b"), kit.rule("Act_b")))
     pitch = drawing.snap(extent.width() + space)
     spine = 2 * drawing.snap(pins["E"].height() / 2)
-
-    quadrant = layout.create_cell(f"{name}_switch")
-    drawing.cell = quadrant
 
     # row of instances, innermost beside the vertical axis
     row_y = drawing.snap(space / 2 - extent.bottom)
