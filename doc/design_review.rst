@@ -134,10 +134,10 @@ the part that covers it exists.
        carried 1.13 times the intended current (1.14 at tt). The review's estimate of 1.5 times
        was not reproduced. The replica's switch was also saturated, its collector 0.70 V below
        its base, because it sat under a full load.
-     - The replica must reproduce the core's drain voltage with the LO applied and hold M1 and M3
-       within 5 % of design at every corner, with its switch out of saturation. The way to reach
-       it (a scaled quad on the LO nets, or a VLOCM set against the LO's mean lift) is chosen
-       with the bias netlist.
+     - The replica is a scaled switching quad whose bases take the four LO nets, so that it
+       reproduces the core's drain voltage with the LO applied. It must hold M1 and M3 within 5 %
+       of the reference's current at every corner, with its switches at Ic/Ie of 0.99 or more.
+       A VLOCM raised by the LO's mean lift was ruled out by the review below (finding R1).
      - bench bias_op at all ten corners and bench conversion with the bias block;
        miss:review_replica_static_base until then.
    * - 2
@@ -158,3 +158,92 @@ the part that covers it exists.
      - The wake bench also raises PD after its settled interval, with LO and RF on, and
        vce_max_v is taken over that edge too. The wake-time and final-gain windows end before it.
      - bench wake and spec row hbt_vce; miss:review_pd_entry_vce until then.
+
+Review of the changes
+---------------------
+
+The three changes above were given, with the requirements and the plan alone, to a reader who had
+no part in them. The reader ran short ngspice simulations on reduced models of its own sizing
+(ideal resistors and capacitors, chosen VLOCM and VGM), so its figures show magnitudes and
+trends, not the design's values. Its findings and their covers follow. None of the covers is
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 10 40 38
+
+   * - #
+     - change
+     - severity
+     - finding
+     - cover
+   * - R1
+     - 1
+     - serious
+     - A static replica base would have to sit about 0.18 V above VLOCM to match the core's drain,
+       which is 1.115 to 1.20 V at ss_cold, above the 1.08 V supply, and the lift also scales with
+       the LO amplitude at the base.
+     - The scaled quad on the LO nets is chosen now, and the other option is dropped from the
+       change (row 1 above).
+   * - R2
+     - 1
+     - moderate
+     - "Design current" is undefined while the constant-gm law moves the current 1.2 to 1.5 times
+       at ff_hot, no drain tolerance is given, and nothing measures the replica after extraction.
+     - bench bias_op prints the core's M1 and M3 currents over whole LO periods against the
+       reference's current at each of the ten corners, the mean core drain against the replica
+       drain, and the replica's lowest Ic/Ie. The replica drain is labelled in the top cell and
+       listed in layout/manifest.toml.
+   * - R3
+     - 1
+     - moderate
+     - The plan's VLOCM rule (Vbe plus 0.25 V) and its budget (1.02 V) disagree. The reader's
+       Vbe at the core's density of 0.24 mA an instance was 0.865 V, against 0.908 V at 1 mA, and
+       a VLOCM set by the rule would put the drain near 0.43 V, where g3 may turn positive.
+     - VLOCM is set against the core's lowest drain with the LO applied, and the budgets take Vbe
+       at the core's density (henquad.analysis.budget). Bench conversion prints the mean drain as
+       well as the lowest.
+   * - R4
+     - 1
+     - moderate
+     - A replica quad in the bias block would run the LO nets past VGM and VAUX, its drain
+       carries about 40 mV of ripple at four times the LO frequency, one Nx = 1 instance a switch
+       at the core's density draws about 0.12 mA, and 5 % of core error at ff_hot brings the supply
+       to about 2.93 mA.
+     - The replica quad is placed in the core on the LO ladder, symmetric for the four LO nets,
+       and is signed off as a cell of its own. Its bases are counted in the LO capacitor sizing,
+       the servo input is filtered, and the bias and supply budgets are recomputed with it.
+   * - R5
+     - 2
+     - moderate
+     - All binding rows at seven crossings cost about 50 CPU-minutes a netlist by the reader's
+       estimate, more if the 40-sample row runs at every crossing, and the change does not say
+       whether a miss blocks the layout or when the extracted run is repeated.
+     - doc/crossings.rst records the netlist and the time of each run. A miss on the schematic is
+       mended before the mixer layout starts, and the extracted run is repeated after any later
+       change to the layout or the bias netlist.
+   * - R6
+     - 3
+     - serious
+     - On the reader's reduced quad the drain fell to −218 mV and Vce reached 1.54 V at −40 °C
+       and 1.32 V with ff devices, against −87 mV and 1.41 V at 85 °C. A gate falling over 150 ns
+       instead of 20 ns gave 1.325 V. The worst case is at ff_cold_high, which CI does not run.
+     - The bias block fixes the order of the pulls, so that the M1 gate does not fall ahead of
+       the switch bases. The wake bench with its PD edge runs at ff_cold_high before the layout,
+       as a case to mend, and prints the lowest drain after the edge. A fault with the pull order
+       reversed comes with the bias layout. Listed as miss:review_pd_edge_ff_cold_high.
+   * - R7
+     - 3
+     - moderate
+     - The drain recovered over about 1.4 us after the edge, and a final-value window or settling
+       search that runs past the edge would report the edge as the wake time.
+     - The wake bench keeps at least 1 us after the edge and fails when the drain is still moving
+       at its end. Its post script stops both windows at the edge, and a case in tests/cases with
+       a second edge checks that.
+   * - R8
+     - 3
+     - moderate
+     - No bench shows that the reference stops and no leakage path stays open after power-down
+       is entered from operation.
+     - The wake bench also prints the mean VDD current over a late window after its PD edge,
+       held to the 2 uA of powerdown_current.

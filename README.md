@@ -37,4 +37,5 @@ No package had to be replaced. The analysis extra (numpy, scipy, sympy, spicelib
 | layout/ | one KLayout script for each cell |
 | signoff/ | the configuration, the locked limits copies and the pending list |
 | doc/ | the design review table |
+| studies/ | short ngspice studies behind the design review, run outside CI |
 | tests/ | pytest tests |
