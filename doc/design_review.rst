@@ -111,9 +111,9 @@ Findings on the plan
 Cases from the second review
 ----------------------------
 
-A second reading of the plan raised three cases. The shortest simulation that could show each
-was run on one core side at one corner (studies/review_cases, README.rst there gives the decks,
-the windows and the limits of each study). None of the parts concerned is built yet, so each
+A second reading of the plan raised three cases. For cases 1 and 3 the shortest simulation that
+could show the case was run on one core side at one corner (studies/review_cases, whose README.rst
+gives the decks, the windows and the limits of each study). Case 2 was judged by reasoning alone. None of the parts concerned is built yet, so each
 case changes the plan as stated below and stays on signoff/pending under its own miss row until
 the part that covers it exists.
 
