@@ -1,3 +1,4 @@
+import importlib.util
 import subprocess
 import sys
 
@@ -7,7 +8,10 @@ import pytest
 from conftest import ROOT
 
 POST = ROOT / "studies" / "review_cases" / "post_case3.py"
-NAMES = ["d", "c1", "c2", "c3", "c4", "g", "b1", "b2", "b3", "b4", "gm", "vlocm", "id"]
+_spec = importlib.util.spec_from_file_location("post_case3", POST)
+_post = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_post)
+NAMES = _post.NAMES
 
 
 def waveform(path, bumped):
