@@ -20,6 +20,9 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
+analysis: $(VENV)/installed
+	$(VENV)/bin/python -m henquad.analysis.report --runs build/analysis
+
 test: all $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
 	signoff run signoff/qmix.toml
@@ -27,4 +30,4 @@ test: all $(VENV)/installed
 clean:
 	rm -rf build
 
-.PHONY: all test clean
+.PHONY: all analysis test clean

@@ -1,0 +1,1 @@
+"""Hand analysis of qmix: switching gains, the nmos law, MGTR sizing and the budgets."""
