@@ -37,7 +37,9 @@ Findings on the plan
      - VLOCM is Vbe at the core's density plus an rppd drop for the drain target, and stays below
        VDD less the saturation voltage of its PMOS source.
      - bench bias_op, which prints VLOCM and the saturation margin of its mirror at ss_cold and
-       ff_hot. Not built yet.
+       ff_hot, not built yet. The budget of doc/analysis.rst (``make analysis``) puts VLOCM 0.07 V
+       under VDD at ss_low_passives and 0.09 V at ss_cold, less than a PMOS source needs, so the
+       rule is not met yet (miss:analysis_vlocm_room).
    * - 3
      - No VLOCM met both headroom rules of the first plan.
      - serious
@@ -45,8 +47,10 @@ Findings on the plan
        rule allowed at most 0.93 V, yet a switch at Vbc = +0.5 V and 1 mA still has Ic/Ie of 0.9987.
      - The drain is held at 0.25 V or more, and the fixed Vbc rule is replaced by Ic/Ie of at least
        0.99 for the conducting switch in simulation.
-     - bench conversion, which prints the lowest drain voltage, the largest Vbc and the lowest
-       Ic/Ie at each corner. Not built yet (unbuilt:bench:conversion).
+     - the headroom budget of doc/analysis.rst (``make analysis``), from the npn13G2 sweeps of
+       henquad.analysis.devices at all ten corners: lowest drain 0.250 V at ss_cold, peak Vbc
+       0.50 V at ss_low_passives, Ic/Ie 0.9969 or more (least at ss_hot). Bench conversion, which
+       prints the same figures from the circuit, is not built yet (unbuilt:bench:conversion).
    * - 4
      - The gain budget was wrong and left out the IF load.
      - moderate
@@ -55,8 +59,10 @@ Findings on the plan
        and 6.2 dB at ss_cold.
      - The budget is computed in henquad.analysis.budget with the IF load and simulated gm, and
        M1's density is chosen to keep 7 dB at ss_cold.
-     - the budget's gain against bench conversion at tt, within 1 dB, recorded in
-       doc/prelayout.rst; spec row conversion_gain at ss_cold. Not built yet.
+     - the gain budget of doc/analysis.rst (``make analysis``) with the 5 kohm IF load and simulated
+       gm at all ten corners: 7.42 dB at tt, 7.47 dB at ss_cold and 7.00 dB at ss_hot, the least.
+       M1's density was chosen for 7 dB at every CI corner, not only at ss_cold. The comparison
+       with bench conversion at tt (within 1 dB) and spec row conversion_gain wait for the bench.
    * - 5
      - Supply current peaks at ff_hot, which is a CI corner.
      - serious
@@ -64,8 +70,10 @@ Findings on the plan
        current 1.2 to 1.5 times, from 2.15 mA to 2.7 to 3.2 mA.
      - The typical current is set near 2.0 mA, the reference device has M1's length and density,
        the mirrors are cascoded, and the budget is taken at ff_hot and ff_hot_low.
-     - spec row supply_current (conversion.idd_ma) at ff_hot, and bench bias_op at all ten
-       corners. Not built yet.
+     - the supply budget of doc/analysis.rst (``make analysis``), from the constant-gm reference
+       solved on simulated sg13_lv_nmos diodes with the rppd at each corner: 2.25 mA at tt and
+       2.78 mA at ff_hot and ff_hot_low, with 0.32 mA for the bias block at tt. Spec row
+       supply_current and bench bias_op are not built yet.
    * - 6
      - The kit's HBT mismatch breaks the I/Q amplitude Monte Carlo.
      - serious
@@ -76,7 +84,9 @@ Findings on the plan
        budget in henquad.analysis.budget.
      - switch_quad, drawn with four instances a switch and checked by drc, lvs and pex, and the
        pytest tests tests/test_hbt.py::test_collector_and_base_paths_are_equal and
-       test_emitter_paths_are_equal; spec row iq_amplitude_mismatch (40 samples) and the fault
+       test_emitter_paths_are_equal; the imbalance budget of doc/analysis.rst (``make analysis``),
+       0.21 dB at three sigma with four instances and 0.38 dB with one on a quasi-static model
+       with the kit's sigmas; spec row iq_amplitude_mismatch (40 samples) and the fault
        npn_half_emitter, not built yet.
    * - 7
      - Removing the MGTR auxiliary device does not break IIP3.
@@ -87,8 +97,10 @@ Findings on the plan
      - M1's density is chosen so that g3 is negative at every CI corner, and henquad.analysis.mgtr
        gives the IIP3 with and without M3 at each corner. The fault stays listed with its figure
        unless a goal at the MGTR's figure catches it.
-     - the mgtr table in doc/analysis.rst, and the fault mgtr_aux_removed at the three CI corners.
-       Not built yet.
+     - the MGTR table of doc/analysis.rst (``make analysis``): g3 of M1 is negative at every CI
+       corner, over the drain's LO swing, from 39 A/m, M1 runs at 39.4 A/m, and M1 alone gives
+       14.1 dBm or more at the CI corners, so the fault is expected to be listed with its figure.
+       M3 over-cancels at ss_cold and ff_cold_high. The fault mgtr_aux_removed is not built yet.
    * - 8
      - The wake measure passes a mixer that never wakes, and the injector is armed in power-down.
      - serious

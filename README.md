@@ -4,38 +4,41 @@ henquad is a Python library of SG13G2 layout primitives written on klayout.db, u
 
 The first cell built is switch_quad, one switching quad of the core. Each of its four switches is four repeated npn13G2 instances of Nx = 2 around a common emitter, and the routing of the four switches is mirrored so that their emitter, base and collector paths are equal. It sits inside an NWell isolation ring tied to VDD and a substrate ring tied to VSS.
 
+The core is sized by the hand analysis in henquad.analysis. It simulates single kit devices in ngspice at the ten corners of the two limits files, fits the nmos law of the mixer paper, solves the constant-gm reference, and picks M1's density and width, M3's width and bias, the load, the instances a switch and C_WAKE from the gain, supply, headroom, linearity, imbalance and wake budgets. `make analysis` writes the results to doc/analysis.rst and the sizes to cells/qmix_sizes.spice, which the netlists include.
+
 ## Commands
 
 | command | does |
 |---|---|
 | `make` | builds every netlist, layout and view from source into build/ (now build/gds/switch_quad.gds) |
 | `make test` | runs the pytest tests, then `signoff run signoff/qmix.toml` |
+| `make analysis` | runs the hand analysis (henquad.analysis) over the ten corners and writes doc/analysis.rst and cells/qmix_sizes.spice |
 
-Both do their own set-up on a fresh machine. `make test` creates a virtual environment in build/venv that sees the system's packages and installs henquad with its test extra. `.ci/run` does the same with an empty HOME and prints signoff/pending at the end.
+Each does its own set-up on a fresh machine. `make test` and `make analysis` create a virtual environment in build/venv that sees the system's packages and install henquad with its test extra, which brings scipy, sympy and spicelib from PyPI. `.ci/run` does the same with an empty HOME and prints signoff/pending at the end.
 
 ## What the machine must have
 
 | tool | use |
 |---|---|
-| ngspice 45 | the benches, run by signoff |
+| ngspice 45 | the benches, run by signoff, and the hand analysis and its tests |
 | KLayout (`klayout -zz -r`) | the layout scripts, with KLAYOUT_PATH at the kit's klayout folder, which the Makefile sets |
 | Magic and Netgen | extraction and LVS, run by signoff |
 | the IHP SG13G2 kit | under $PDK_ROOT/ihp-sg13g2 |
-| Python 3.11 with the klayout module | the tests |
+| Python 3.11 with the klayout module | the tests and the hand analysis |
 | `signoff` | the project's sign-off command |
 
 `signoff run signoff/qmix.toml` judges what `make` has built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and fault that is not met or not built yet.
 
-No package had to be replaced. The analysis extra (numpy, scipy, sympy, spicelib) is declared for the hand analysis and is not installed until that code exists.
+No package had to be replaced. The hand analysis drives ngspice through spicelib and fits with scipy and sympy.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| henquad/ | kit access, drawing helpers and the primitives (guard rings, HBT quad) |
-| cells/ | SPICE schematics, written apart from the layouts |
+| henquad/ | kit access, drawing helpers, the primitives (guard rings, HBT quad) and the hand analysis (henquad.analysis) |
+| cells/ | SPICE schematics, written apart from the layouts, and qmix_sizes.spice, the sizes written by `make analysis` |
 | layout/ | one KLayout script for each cell |
 | signoff/ | the configuration, the locked limits copies and the pending list |
-| doc/ | the design review table |
+| doc/ | the design review table and the hand analysis (analysis.rst, written by `make analysis`) |
 | studies/ | short ngspice studies behind the design review, run outside CI |
 | tests/ | pytest tests |
