@@ -409,7 +409,6 @@ class Budget:
             trial.vgm = unit.vgm
             trial.vlocm_drop = math.ceil(self.vlocm_drop(trial, ratios)[1] * 1e4) / 1e4
             trial.load_length = self.load_length(trial, ratios)
-            gain = min(self.row(name, trial, ratios).gain_db for name in self.inputs.gain_corners)
             margin = mgtr.negative_margin(self.curves, ratios, trial.density1, ci, self.drains(trial, ratios, ci))
             if margin < 0:
                 return trial, []

@@ -8,10 +8,8 @@ import re
 import math
 import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
-import numpy as np
 import sympy
 
 from henquad.analysis import budget, corners, devices, imbalance, mgtr, reference, sizes, switching, theta
@@ -215,7 +213,6 @@ def render(every, curves, laws, analysis, plan, sweep, design, written, rows, ar
     out.append(section("Switching gains"))
     pair = switching.pair_coefficient(1)
     quad = switching.quad_coefficient(1)
-    sampled = switching.ideal_switches
     out.append(
         "The fundamentals of the ideal transfer waveforms (eqs. 4 and 5 of *Analysis and Design of a Quadrature "
         "Down-Conversion Mixer for UHF RFID Readers*, section 2.1) are computed with sympy by integrating the "
@@ -284,7 +281,6 @@ def render(every, curves, laws, analysis, plan, sweep, design, written, rows, ar
 
     # mgtr
     out.append(section("MGTR sizing"))
-    negative = [item for item in sweep if item[2] is not None and item[2] < 0]
     threshold = None
     for density, _, margin, _ in sweep:
         if margin is not None and all(item[2] is not None and item[2] < 0 for item in sweep if item[0] >= density):
