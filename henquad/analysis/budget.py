@@ -228,7 +228,10 @@ class Budget:
                     return False
             return True
 
+        # a device figure out of its sweep at the shortest load is an error, not a saturated switch
         lengths = self.inputs.load_lengths
+        for name in self.corners:
+            self.headroom(name, replace(design, load_length=lengths[0]), ratios[name])
         if not holds(lengths[0]):
             raise BudgetError("even the shortest load saturates a switch")
         low, high = 0, len(lengths) - 1
