@@ -36,7 +36,7 @@ class Inputs:
     wake_resistor: float = 100e3       # rhigh from the bias to VGM
     reference_startup: float = 0.2e-6  # reference start-up, before VGM starts to rise
     wake_target: float = 1.0e-6        # half of the wake_time limit
-    gain_target: float = 7.0           # dB at ss_cold, 1 dB above the conversion_gain limit
+    gain_target: float = 7.0           # dB at the gain corners, 1 dB above the conversion_gain limit
     alpha_target: float = 0.99         # Ic/Ie of the conducting switch
     vbc_limit: float = 0.5             # peak forward Vbc of the conducting switch
     pmos_saturation: float = 0.2       # headroom of the PMOS source of VLOCM
@@ -51,13 +51,11 @@ def thermal_voltage(temp):
     return BOLTZMANN_OVER_Q * (temp + 273.15)
 
 
-def worst(values, key=None, largest=True):
+def worst(values, largest=True):
     """The (name, value) of the largest or least value of a mapping."""
     if not values:
         raise BudgetError("nothing to pick a worst from")
-    items = list(values.items())
-    ranked = sorted(items, key=lambda item: item[1] if key is None else key(item[1]), reverse=largest)
-    return ranked[0]
+    return (max if largest else min)(values.items(), key=lambda item: item[1])
 
 
 def switching_gain(amplitude, temp):
@@ -142,10 +140,6 @@ class Row:
     iip3_dbm: float
     tau: float
     wake: float
-
-    @property
-    def corner(self):
-        return self.headroom.corner
 
 
 NOMINAL_LENGTH = 10e-6

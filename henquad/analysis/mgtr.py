@@ -7,7 +7,7 @@ UHF RFID Readers").
 """
 
 import math
-from dataclasses import dataclass
+from dataclasses import astuple, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -60,9 +60,7 @@ def terms_at(curves, density, drain):
     first = terms(curves, density, drains[lower])
     second = terms(curves, density, drains[upper])
     share = (drain - drains[lower]) / (drains[upper] - drains[lower])
-    return Terms(*((1 - share) * a + share * b for a, b in zip(
-        (first.vgs, first.current, first.g1, first.g2, first.g3),
-        (second.vgs, second.current, second.g1, second.g2, second.g3))))
+    return Terms(*((1 - share) * a + share * b for a, b in zip(astuple(first), astuple(second))))
 
 
 def law_terms(law, vgs):
@@ -142,51 +140,6 @@ def size(curves, density1, width1, drain=theta.DRAIN, typical="tt"):
     aux = terms_at(curves[typical], density3, drain)
     width3 = -main.g3 * width1 / aux.g3
     return Sizing(density1, width1, density3, width3, vaux, main.vgs)
-
-
-@dataclass(frozen=True)
-class CornerRow:
-    corner: str
-    vgm: float
-    vaux: float
-    current1: float
-    current3: float
-    g1: float
-    g3_main: float
-    g3_aux: float
-    iip3_main_dbm: float
-    iip3_dbm: float
-
-    @property
-    def g3(self):
-        return self.g3_main + self.g3_aux
-
-    @property
-    def residual(self):
-        """Total g3 over M1's own; negative means over-cancelled."""
-        return self.g3 / self.g3_main
-
-
-def corner_row(curves, ratio, sizing, coupling, drain=theta.DRAIN):
-    """M1 and M3 at one corner, both densities scaled by the reference's current ratio."""
-    main = terms(curves, sizing.density1 * ratio, drain)
-    aux = terms(curves, sizing.density3 * ratio, drain)
-    g1_main = main.g1 * sizing.width1
-    g1 = g1_main + aux.g1 * sizing.width3
-    g3_main = main.g3 * sizing.width1
-    g3_aux = aux.g3 * sizing.width3
-    return CornerRow(
-        corner=curves.corner,
-        vgm=main.vgs,
-        vaux=aux.vgs,
-        current1=main.current * sizing.width1,
-        current3=aux.current * sizing.width3,
-        g1=g1,
-        g3_main=g3_main,
-        g3_aux=g3_aux,
-        iip3_main_dbm=iip3_dbm(g1_main, g3_main, coupling),
-        iip3_dbm=iip3_dbm(g1, g3_main + g3_aux, coupling),
-    )
 
 
 def twotone_deck(corner, vgs, amplitude, drain=theta.DRAIN):

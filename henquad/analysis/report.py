@@ -4,8 +4,8 @@ python -m henquad.analysis.report [--runs FOLDER] [--step VOLTS]
 """
 
 import argparse
-import re
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -64,7 +64,7 @@ def grid(value, step=0.1e-6):
     return round(value / step) * step
 
 
-def size_values(design, analysis, diodes, characterised, sides):
+def size_values(design, analysis, diodes, sides):
     """The values of the sizes file: the budget's picks, and the resistors and capacitors they need."""
     inputs = analysis.inputs
     fingers1 = int(round(design.width1 / FINGER))
@@ -90,7 +90,7 @@ def size_values(design, analysis, diodes, characterised, sides):
         "crf3_side": sides[1],
         "ref_ratio": reference.RATIO,
         "ref_w": inputs.reference_width,
-        "ref_rs_l": grid(_rppd_length(characterised["tt"], product / inputs.reference_width)),
+        "ref_rs_l": grid(analysis.length("rppd", product / inputs.reference_width)),
     }
 
 
@@ -135,7 +135,7 @@ def main(argv=None):
     analysis = budget.Budget(every, curves, diodes, characterised, inputs)
 
     lo_ratio = inputs.lo_base / budget.thermal_voltage(27.0)
-    area, load_first, first = imbalance_table(runs / "load_mismatch", imbalance.LOAD_LENGTH, lo_ratio)
+    _, _, first = imbalance_table(runs / "load_mismatch", imbalance.LOAD_LENGTH, lo_ratio)
     worst_imbalance = {n: first[("both", n)].amplitude_db.worst for n in imbalance.INSTANCES}
     tt = corners.by_name(every)["tt"]
     sides = (_cmim_side(characterised["tt"], MAIN_CAP), _cmim_side(characterised["tt"], AUX_CAP))
@@ -149,7 +149,7 @@ def main(argv=None):
     plan, sweep = analysis.pick(worst_imbalance)
     final_coupling = mgtr.coupling(tt, gate_networks(plan, sides, resistor), runs / "coupling_final")
 
-    values = size_values(plan, analysis, diodes, characterised, sides)
+    values = size_values(plan, analysis, diodes, sides)
     sizes_path = ROOT / args.sizes
     sizes.write(values, sizes_path)
     written = sizes.read(sizes_path)
@@ -167,15 +167,6 @@ def main(argv=None):
     print(f"wrote {args.sizes} and {args.doc}")
     for note in design.notes:
         print("note:", note)
-
-
-def _rppd_length(device, value, width=2e-6):
-    short, long = 2e-6, 400e-6
-    slope = (device.rppd(long, width) - device.rppd(short, width)) / (long - short)
-    length = short + (value - device.rppd(short, width)) / slope
-    if not short <= length <= long:
-        raise budget.BudgetError(f"{value:g} ohm needs an rppd of {length * 1e6:g} um")
-    return length
 
 
 def gate_networks(design, sides, resistor):
