@@ -303,17 +303,25 @@ class Budget:
         drain = theta.DRAIN
         for _ in range(SIZING_PASSES):
             unit = mgtr.size(self.curves, density1, 1.0, drain)
-            current1 = tail / (1 + unit.density3 * unit.width3 / density1)
+            current1 = tail / (1 + unit.density3 * self.aux_width(unit, 1.0) / density1)
             width1 = current1 / density1
             design = Design(
                 current1=current1, density1=density1, width1=width1, density3=unit.density3,
-                width3=unit.width3 * width1, vaux=unit.vaux, vgm=unit.vgm,
+                width3=self.aux_width(unit, width1), vaux=unit.vaux, vgm=unit.vgm,
                 load_length=inputs.load_lengths[0], load_width=inputs.load_width, instances=instances,
                 vlocm_drop=0.0, wake_side=wake_side)
             design.vlocm_drop = self.vlocm_drop(design, ratios)[1]
             design.load_length = self.load_length(design, ratios)
             drain = self.headroom("tt", design, 1.0).drain_mean
         return design
+
+    def aux_width(self, unit, width1):
+        """M3's width for an M1 of width1, from a unit sizing at equal coupling.
+
+        M3's g3 counts with the cube of its gate's coupling, and M1's with the cube of its own.
+        """
+        first, second = self.couplings
+        return unit.width3 * width1 * (first / second) ** 3
 
     def drains(self, design, ratios, names):
         """Lowest, mean and highest drain voltage over an LO period at each corner."""
@@ -401,8 +409,7 @@ class Budget:
             ratios = self.ratios(trial.density1)
             drain = self.headroom("tt", trial, 1.0).drain_mean
             unit = mgtr.size(self.curves, trial.density1, 1.0, drain)
-            first, second = self.couplings
-            trial.width3 = round(unit.width3 * width1 * (first / second) ** 3 * 1e7) / 1e7
+            trial.width3 = round(self.aux_width(unit, width1) * 1e7) / 1e7
             trial.vgm = unit.vgm
             trial.vlocm_drop = math.ceil(self.vlocm_drop(trial, ratios)[1] * 1e4) / 1e4
             trial.load_length = self.load_length(trial, ratios)
