@@ -9,11 +9,11 @@
 * M3 width, each side
 .param m3_ng=3
 * M3 fingers
-.param i_m1=945.852u
+.param i_m1=947.066u
 * M1 current at tt, A
 .param i_m3=17.0367u
 * M3 current at tt, A
-.param vgm_tt=0.6894
+.param vgm_tt=0.6896
 * VGM at tt, V
 .param vaux_tt=0.485
 * VAUX at tt, V

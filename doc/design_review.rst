@@ -60,7 +60,7 @@ Findings on the plan
      - The budget is computed in henquad.analysis.budget with the IF load and simulated gm, and
        M1's density is chosen to keep 7 dB at ss_cold.
      - the gain budget of doc/analysis.rst (``make analysis``) with the 5 kohm IF load and simulated
-       gm at all ten corners: 7.42 dB at tt, 7.47 dB at ss_cold and 7.00 dB at ss_hot, the least.
+       gm at all ten corners: 7.42 dB at tt, 7.48 dB at ss_cold and 7.01 dB at ss_hot, the least.
        M1's density was chosen for 7 dB at every CI corner, not only at ss_cold. The comparison
        with bench conversion at tt (within 1 dB) and spec row conversion_gain wait for the bench.
    * - 5
@@ -98,7 +98,7 @@ Findings on the plan
        gives the IIP3 with and without M3 at each corner. The fault stays listed with its figure
        unless a goal at the MGTR's figure catches it.
      - the MGTR table of doc/analysis.rst (``make analysis``): g3 of M1 is negative at every CI
-       corner, over the drain's LO swing, from 39 A/m, M1 runs at 39.4 A/m, and M1 alone gives
+       corner, over the drain's LO swing, from 39 A/m, M1 runs at 39.5 A/m, and M1 alone gives
        14.1 dBm or more at the CI corners, so the fault is expected to be listed with its figure.
        M3 over-cancels at ss_cold and ff_cold_high. The fault mgtr_aux_removed is not built yet.
    * - 8
