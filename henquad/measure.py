@@ -160,6 +160,36 @@ def ratio_of_means(time, numerator, denominator, start, stop):
     return mean(time, numerator, start, stop) / below
 
 
+def moving_mean(time, values, width):
+    """Mean over the width before each sample, from the first sample a whole width into the data."""
+    moments, samples = _window(time, values, float(time[0]), float(time[-1]), "moving_mean")
+    if not (_real(width) and 0 < width <= moments[-1] - moments[0]):
+        raise MeasureError(f"moving_mean: width {width} s is not positive or is longer than the data")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(moments) * (samples[:-1] + samples[1:]) / 2)))
+    keep = moments >= moments[0] + width
+    ends = moments[keep]
+    return ends, (area[keep] - np.interp(ends - width, moments, area)) / width
+
+
+def last_outside(time, values, low, high, start):
+    """Last moment from start on at which values lie outside low to high, on straight lines between
+    samples. None when none does; the last sample's time when the values end outside."""
+    moments, samples = _window(time, values, start, float(time[-1]), "last_outside")
+    if not (_real(low) and _real(high) and low < high):
+        raise MeasureError(f"last_outside: the band {low} to {high} is empty or not finite")
+    outside = np.flatnonzero((samples < low) | (samples > high))
+    if not len(outside):
+        return None
+    last = outside[-1]
+    if last == len(samples) - 1:
+        return float(moments[-1])
+
+    # where the line to the next sample enters the band
+    edge = low if samples[last] < low else high
+    fraction = (edge - samples[last]) / (samples[last + 1] - samples[last])
+    return float(moments[last] + fraction * (moments[last + 1] - moments[last]))
+
+
 def _real(value):
     return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
 

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from henquad.measure import (MeasureError, db10, db20, emit, highest, lowest, maximum, mean, minimum, periods,
-                             ratio_of_means, read, tone)
+from henquad.measure import (MeasureError, db10, db20, emit, highest, last_outside, lowest, maximum, mean, minimum,
+                             moving_mean, periods, ratio_of_means, read, tone)
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 PERIOD = 2e-6
@@ -211,3 +211,42 @@ def test_post_prints_nothing_unless_every_figure_is_good(tmp_path, monkeypatch, 
         post(lambda folder: {"gain_db": 7.0, "idd_ma": math.nan})
     captured = capsys.readouterr()
     assert stop.value.code == 1 and captured.out == "" and "Error: post: 'idd_ma' is nan" in captured.err
+
+
+def test_moving_mean_of_a_tone_over_its_period_is_its_offset():
+    time = np.linspace(0, 4e-9, 401)
+    ends, averages = moving_mean(time, 0.3 + np.sin(2 * np.pi * 1e9 * time), 1e-9)
+    assert ends[0] == pytest.approx(1e-9)
+    assert averages == pytest.approx(0.3, abs=1e-4)
+
+
+def test_moving_mean_of_a_ramp_lags_it_by_half_the_width():
+    time = np.linspace(0, 10, 101)
+    ends, averages = moving_mean(time, 2 * time, 4.0)
+    assert averages == pytest.approx(2 * (ends - 2.0))
+
+
+@pytest.mark.parametrize("width", [0.0, -1.0, 11.0, float("nan")])
+def test_moving_mean_refuses_a_width_outside_the_data(width):
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(MeasureError, match="width"):
+        moving_mean(time, time, width)
+
+
+def test_last_outside_finds_where_the_line_enters_the_band():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 0.5, 1.5, 0.9, 1.0])
+    assert last_outside(time, values, 0.8, 1.2, 0.0) == pytest.approx(2.5)
+    assert last_outside(time, -values, -1.2, -0.8, 0.0) == pytest.approx(2.5)
+
+
+def test_last_outside_is_none_inside_and_the_end_when_still_outside():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert last_outside(time, np.array([0.0, 1.0, 1.1, 0.9]), 0.8, 1.2, 1.0) is None
+    assert last_outside(time, np.array([1.0, 1.0, 1.0, 1.3]), 0.8, 1.2, 0.0) == 3.0
+
+
+def test_last_outside_refuses_an_empty_band():
+    time = np.array([0.0, 1.0])
+    with pytest.raises(MeasureError, match="band"):
+        last_outside(time, time, 1.0, 1.0, 0.0)
