@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -182,3 +183,116 @@ def test_bias_error_is_the_larger_side_signed(tmp_path, m1_p, m1_n, expected):
 
 def test_bias_refuses_a_missing_file(tmp_path):
     refused(run("bias_op.py", tmp_path), "m1_error_pct")
+
+
+# wake.py
+WAKE_TIME = np.concatenate((np.arange(0, 3.45e-6, 1e-9), np.arange(3.45e-6, 4e-6, STEP), [4e-6]))
+WAKE_CASES = tomllib.loads((ROOT / "tests/cases/wake/cases.toml").read_text())
+
+
+def wake_record(folder, wakes=True, pd_falls=True, asleep_db=-40.0, bump_db=0.0, bump_at_us=2.5, final=0.04,
+                rf=0.0141, refused=None, t_wake_us=None):
+    """Writes wake.txt; the envelope follows cases.toml, and I and Q are in quadrature at 500 kHz."""
+    time = WAKE_TIME
+    micro = time * 1e6
+    asleep = time < 0.2e-6 + 0.5e-9
+    ramp = np.clip(-10 + 10 * (micro - 0.2), -10, 0)
+    bump = bump_db * np.clip(1 - abs(micro - bump_at_us) / 0.2, 0, None)
+    level = np.where(asleep, asleep_db, ramp + bump) if wakes else np.full_like(time, asleep_db)
+    envelope = final * 10 ** (level / 20)
+    phase = 2 * np.pi * IF_FREQUENCY * time
+    steady = lambda value: np.full_like(time, value)
+    columns = {"v(pd)": np.where(asleep, 1.2, 0.0) if pd_falls else steady(1.2),
+               "v(ifip)": 0.6 + envelope / 2 * np.cos(phase), "v(ifin)": 0.6 - envelope / 2 * np.cos(phase),
+               "v(ifqp)": 0.6 + envelope / 2 * np.sin(phase), "v(ifqn)": 0.6 - envelope / 2 * np.sin(phase),
+               "v(rfp)": 0.3 + rf / 2 * np.cos(2 * np.pi * RF_FREQUENCY * time),
+               "v(rfn)": 0.3 - rf / 2 * np.cos(2 * np.pi * RF_FREQUENCY * time),
+               "v(xdut.dp)": steady(0.3), "v(xdut.dn)": steady(0.3), "v(xdut.rc)": steady(0.9),
+               "v(xdut.rd)": steady(0.3)}
+    write(folder / "wake.txt", time, columns)
+    return columns
+
+
+@pytest.mark.parametrize("case", list(WAKE_CASES))
+def test_wake_case(tmp_path, case):
+    settings = WAKE_CASES[case]
+    wake_record(tmp_path, **settings)
+    done = run("wake.py", tmp_path)
+    if "refused" in settings:
+        refused(done, "t_wake_us")
+        assert settings["refused"] in done.stderr
+    else:
+        result = figures(done)
+        assert result["t_wake_us"] == pytest.approx(settings["t_wake_us"], abs=1e-4)
+        assert result["final_cg_db"] == pytest.approx(20 * math.log10(0.04 / 0.0141), abs=0.01)
+        assert result["vce_max_v"] == pytest.approx(0.6, abs=1e-3)
+
+
+@pytest.mark.parametrize("collector, emitter", [("v(ifqn)", "v(xdut.dp)"), ("v(xdut.rc)", "v(xdut.rd)")])
+def test_vce_max_is_the_worst_switch(tmp_path, collector, emitter):
+    columns = wake_record(tmp_path)
+    moment = np.argmin(abs(WAKE_TIME - 3e-6))
+    columns[collector][moment] += 0.5
+    columns[emitter][moment] -= 0.4
+    write(tmp_path / "wake.txt", WAKE_TIME, columns)
+    peak = 1.2 if collector == "v(ifqn)" else 1.5
+    assert figures(run("wake.py", tmp_path))["vce_max_v"] == pytest.approx(peak, abs=0.03)
+
+
+def test_wake_refuses_a_missing_file(tmp_path):
+    refused(run("wake.py", tmp_path), "t_wake_us")
+
+
+def test_wake_refuses_a_garbled_file(tmp_path):
+    wake_record(tmp_path)
+    lines = (tmp_path / "wake.txt").read_text().splitlines()
+    lines[2000] = lines[2000].replace(" ", " #", 3)
+    (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
+    refused(run("wake.py", tmp_path), "t_wake_us")
+
+
+# imbalance.py
+IMBALANCE_TIME = np.append(np.arange(0.25e-6, 1.3e-6, STEP), 1.3e-6)
+
+
+def imbalance(folder, i_amplitude=0.04, q_amplitude=0.04, lead_deg=90.0):
+    time = IMBALANCE_TIME
+    phase = 2 * np.pi * 2e6 * time
+    radio = 0.0141 / 2 * np.cos(2 * np.pi * 917e6 * time)
+    in_phase = i_amplitude / 2 * np.cos(phase)
+    quadrature = q_amplitude / 2 * np.cos(phase - np.radians(lead_deg))
+    write(folder / "imbalance.txt", time, {"v(ifip)": 0.6 + in_phase, "v(ifin)": 0.6 - in_phase,
+                                           "v(ifqp)": 0.6 + quadrature, "v(ifqn)": 0.6 - quadrature,
+                                           "v(rfp)": 0.3 + radio, "v(rfn)": 0.3 - radio})
+    return run("imbalance.py", folder)
+
+
+def test_imbalance_of_known_tones(tmp_path):
+    result = figures(imbalance(tmp_path, i_amplitude=0.042, q_amplitude=0.040, lead_deg=91.5))
+    assert result["amplitude_db"] == pytest.approx(20 * math.log10(0.042 / 0.040), abs=1e-3)
+    assert result["phase_error_deg"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_imbalance_signs_flip_with_i_and_q_swapped(tmp_path):
+    straight = figures(imbalance(tmp_path, i_amplitude=0.042, q_amplitude=0.040, lead_deg=91.5))
+    swapped = figures(imbalance(tmp_path, i_amplitude=0.040, q_amplitude=0.042, lead_deg=-91.5))
+    assert swapped["amplitude_db"] == pytest.approx(-straight["amplitude_db"], abs=1e-6)
+    assert swapped["phase_error_deg"] == pytest.approx(-straight["phase_error_deg"], abs=1e-6)
+
+
+@pytest.mark.parametrize("lead_deg, accepted", [(90 + 44.5, True), (90 + 45.5, False), (-90 - 44.5, True),
+                                                 (-90 + 45.5, False)])
+def test_imbalance_refuses_what_is_not_near_quadrature(tmp_path, lead_deg, accepted):
+    done = imbalance(tmp_path, lead_deg=lead_deg)
+    if accepted:
+        assert abs(figures(done)["phase_error_deg"]) == pytest.approx(44.5, abs=1e-3)
+    else:
+        refused(done, "phase_error_deg")
+
+
+def test_imbalance_refuses_a_dead_output(tmp_path):
+    refused(imbalance(tmp_path, q_amplitude=0.0009), "amplitude_db")
+
+
+def test_imbalance_refuses_a_missing_file(tmp_path):
+    refused(run("imbalance.py", tmp_path), "amplitude_db")

@@ -1,0 +1,36 @@
+# envelopes of synthetic wake records, which tests/test_bench_posts.py builds with 1 ns steps, and
+# the deck's 34.15 ps over the last 0.55 us.
+# The envelope is its final value times 10^(level/20): asleep_db before PD falls, a ramp from -10 dB
+# at the edge to 0 dB 1 us later (1 dB low at 0.9 us after the edge), and a triangular bump of
+# bump_db at 2.5 us, 0.2 us wide on each side. The post script's mean over one LO period lags the
+# envelope by half a period, 0.55 ns.
+
+[reference_dead]
+wakes = false
+refused = "did not wake"
+
+[pd_held_high]
+pd_falls = false
+wakes = false
+refused = "v(pd)"
+
+[asleep_just_quiet]
+asleep_db = -20.1
+t_wake_us = 0.90055
+
+[asleep_too_loud]
+asleep_db = -19.9
+refused = "did not wake"
+
+[settles_just_inside]
+bump_db = 0.98
+t_wake_us = 0.90055
+
+[settles_just_outside]
+bump_db = 1.02
+t_wake_us = 2.30447
+
+[still_settling]
+bump_at_us = 3.7
+bump_db = 2.0
+refused = "no settling time"
