@@ -66,8 +66,8 @@ Findings on the plan
        M1's density is chosen to keep 7 dB at ss_cold.
      - the gain budget of doc/analysis.rst (``make analysis``) with the 5 kohm IF load and simulated
        gm at all ten corners: 7.42 dB at tt, 7.48 dB at ss_cold and 7.01 dB at ss_hot, the least.
-       M1's density was chosen for 7 dB at every CI corner, not only at ss_cold. The comparison
-       Bench conversion gives 7.28 dB at tt, 0.14 dB under the budget, and spec row
+       M1's density was chosen for 7 dB at every CI corner, not only at ss_cold. Bench conversion
+       gives 7.28 dB at tt, 0.14 dB under the budget, and spec row
        conversion_gain is met on the schematic at the CI corners (6.91 dB at ff_hot, the least).
    * - 5
      - Supply current peaks at ff_hot, which is a CI corner.
@@ -92,8 +92,10 @@ Findings on the plan
        pytest tests tests/test_hbt.py::test_collector_and_base_paths_are_equal and
        test_emitter_paths_are_equal; the imbalance budget of doc/analysis.rst (``make analysis``),
        0.21 dB at three sigma with four instances and 0.38 dB with one on a quasi-static model
-       with the kit's sigmas; spec row iq_amplitude_mismatch (40 samples) and the fault
-       npn_half_emitter, not built yet.
+       with the kit's sigmas. Spec row iq_amplitude_mismatch on bench imbalance
+       (``signoff sim signoff/qmix.toml imbalance --schematic --samples 40 --corner tt``), run in CI
+       by ``signoff run signoff/qmix.toml``: sigma 0.068 dB, mean ± 3 sigma −0.20 to +0.21 dB, against
+       0.21 dB in the budget (doc/prelayout.rst). The fault npn_half_emitter is not built yet.
    * - 7
      - Removing the MGTR auxiliary device does not break IIP3.
      - serious
@@ -116,15 +118,22 @@ Findings on the plan
      - The specification has wake_final_gain (6 dB or more). The wake post script fails when the
        power-down envelope is not 20 dB below the final one or when no settling time is found. PD
        opens a series switch in the injector.
-     - tests/cases with the reference dead and with PD held high, both refused by the wake post
-       script; the fault startup_ungated; bench powerdown at ff_hot and ss_cold. Not built yet.
+     - tests/cases/wake/cases.toml, whose records with the reference dead and with PD held high
+       are both refused by benches/wake.py (tests/test_bench_posts.py::test_wake_case). Spec rows
+       wake_time and wake_final_gain on bench wake (``signoff sim signoff/qmix.toml wake
+       --schematic``): 0.77 us and 7.45 dB at ss_cold, the longest wake. Bench powerdown with the
+       injector's PD switch gives 0.0003 uA at ss_cold and 0.124 uA at ff_hot, and a copy without
+       the switch, run outside CI, 22.8 and 39.8 uA, so the fault startup_ungated, planted with the
+       bias layout, will fail powerdown_current at both corners (doc/prelayout.rst).
    * - 9
      - Probes of inner nets are void under a layout fault.
      - moderate
      - vce_max_v probes the drain nets, which are not labelled in the top cell, so the fault
        wake_cap_tenfold voids the run instead of failing wake_time.
      - DP and DN are labelled on metal in qmix and listed in layout/manifest.toml.
-     - the fault wake_cap_tenfold printing t_wake_us above 2 us. Not built yet.
+     - the fault wake_cap_tenfold printing t_wake_us above 2 us. Not built yet. The wake bench's
+       vce_max_v also reads RC and RD, the collectors and emitters of the replica quad, so those
+       two nets must be labelled in the top cell as well.
 
 Cases from the second review
 ----------------------------

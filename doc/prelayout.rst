@@ -143,8 +143,12 @@ ff_hot   0.1242
 =======  ======
 
 powerdown_current (2 uA or less) is met with more than 1.8 uA to spare. The start-up injector is
-disarmed by its PD switch in these runs. The copy without that switch, which sizes the
-startup_ungated fault, was not run here.
+disarmed by its PD switch (XMSI1) in these runs. A copy of the cells with XMSI1 deleted and the
+injector's source tied to VDD (``sed -e '/^XMSI1 /d' -e 's/^XMSI2 NA K KI VDD/XMSI2 NA K VDD VDD/'``
+on cells/qmix_bias.spice) was run with the same deck through ngspice outside signoff, with the
+kit's corner libraries. It draws 22.8 uA at ss_cold and 39.8 uA at ff_hot, because the detector
+holds the injector on while the PD pulls hold NA at VSS. The startup_ungated fault, planted with
+the bias layout, will therefore fail powerdown_current by more than ten times at both corners.
 
 Bias operating point
 ^^^^^^^^^^^^^^^^^^^^
@@ -222,12 +226,81 @@ doc/design_review.rst (B7).
 Wake
 ^^^^
 
-The wake bench is not built yet. Transients of the whole mixer with PD falling at 0.2 us, run with
-ngspice outside signoff on copies of the conversion deck that are not kept, showed VGM settling
-far more slowly than the analysis's wake time constant. That model held only C_WAKE on VGM,
-while the two 1 pF gate coupling capacitors hang on it through their 20 kohm too. The model now
-counts them, and ``make analysis`` chose a 40 kohm filter and a C_WAKE of 31 um square, which the
-runs above use. The wake time is judged when the wake bench is built.
+``signoff sim signoff/qmix.toml wake --schematic`` runs benches/wake.sp for 4 us with the LO and
+the conversion bench's RF tone on throughout, and PD falling at 0.2 us. The post script forms the
+envelope sqrt(vI² + vQ²) of the differential IF outputs, takes its mean over each LO period, and
+calls its mean over the last 0.5 us the final value. t_wake_us runs from the PD edge to the last
+moment the envelope is more than 1 dB from that value. final_cg_db is the final envelope over the
+RF amplitude at the pins (over the 457 whole RF periods of the last 0.5 us), and vce_max_v the
+largest collector less emitter voltage of the 32 switch instances and the replica quad over the
+whole run. Each run took 3.3 to 4.1 minutes of one core.
+
+=======  =========  ===========  =========
+corner   t_wake_us  final_cg_db  vce_max_v
+=======  =========  ===========  =========
+tt       0.297      7.28         1.201
+ss_cold  0.765      7.45         1.081
+ff_hot   0.159      6.92         1.321
+=======  =========  ===========  =========
+
+wake_time (2 us or less) and wake_final_gain (6 dB or more) are met at the three corners. The
+envelope is exactly zero in power-down, where both IF outputs sit at VDD, so the 20 dB test is
+met by far. The envelope stays below −90 dB for 0.15 us after the edge at tt and 0.25 us at
+ss_cold, while the reference starts, and then comes within 1 dB in a further 0.15 us at tt and
+0.52 us at ss_cold. The analysis's wake model
+(doc/analysis.rst) gives 0.66, 0.99 and 0.45 us at the three corners, longer at each, because it
+takes VGM from VSS and 0.2 us for the reference at every corner.
+
+Two figures are checked by a second computation. final_cg_db comes within 0.01 dB of cg_db of the
+conversion bench at each corner (7.28, 7.46 and 6.91 dB), which measures the same gain as a DFT
+of each output instead of an envelope. vce_max_v equals the supply at each corner to within
+2 mV, as it should in power-down, where the loads hold the collectors at VDD and the pulls hold
+the emitters at VSS. In operation the largest Vce is far lower. The bench does not yet enter
+power-down from operation, which the crossings issue adds, so hbt_vce is not judged over that
+edge yet.
+
+Earlier transients on copies of the conversion deck, which are not kept, showed VGM settling more
+slowly than the first wake model. That led the analysis to count the two 1 pF gate coupling
+capacitors on VGM. ``make analysis`` then
+chose the 40 kohm filter and the 31 um C_WAKE that these runs use.
+
+I/Q imbalance
+^^^^^^^^^^^^^
+
+``signoff sim signoff/qmix.toml imbalance --schematic`` runs benches/imbalance.sp with the RF tone
+at 917 MHz, so the IF is 2 MHz, and takes the I and Q tones over two IF periods after 0.3 us. The
+window is also a whole number of RF and LO periods. amplitude_db is I over Q, and
+phase_error_deg is the lead of I over Q less 90 degrees. I leads Q for an RF above the LO, and
+the post script takes the error from whichever quadrature is nearer, so swapped outputs flip both
+signs. Each run took about a minute of one core at tt and 1.6 minutes at ss_cold.
+
+=======  ============  ===============
+corner   amplitude_db  phase_error_deg
+=======  ============  ===============
+tt       −0.0068       −0.029
+ss_cold  −0.0157       −0.053
+ff_hot   −0.0015       −0.008
+=======  ============  ===============
+
+Without mismatch the schematic is balanced to within 0.02 dB and 0.06 degrees, so
+iq_amplitude_corners is met with 0.48 dB to spare, which the layout's asymmetry may use.
+
+``signoff sim signoff/qmix.toml imbalance --schematic --samples 40 --corner tt`` draws the
+specification's 40 fixed-seed mismatch samples of the whole mixer.
+
+===============  ================  ======  =====  ================
+figure           range             mean    sigma  mean ± 3 sigma
+===============  ================  ======  =====  ================
+amplitude_db     −0.189 to +0.123  +0.003  0.068  −0.201 to +0.206
+phase_error_deg  −0.115 to +0.021  −0.033  0.028  −0.118 to +0.051
+===============  ================  ======  =====  ================
+
+iq_amplitude_mismatch (within ±0.5 dB at mean ± 3 sigma) is met, and the stretch row
+iq_phase_error (±2 degrees) by far. The amplitude's three sigma, 0.204 dB, matches the 0.21 dB of
+the budget in doc/analysis.rst for four instances a switch with the rppd loads. That budget
+takes the kit's 10 % area sigma for every npn13G2 instance and the 0.50 % load sigma, so the
+Monte Carlo agrees with the model that sized the quads. The phase spread, which the budget could
+not predict, is small because the LO drive is common to both quads.
 
 Gilbert reference
 ^^^^^^^^^^^^^^^^^
@@ -239,11 +312,12 @@ deck, 1.5 % more. The gilbert bench, which compares the two at equal current, is
 Not run
 -------
 
-* The wake, imbalance, twotone, iip2, compression, noise and gilbert benches are not built, so
-  their rows stay on signoff/pending.
+* The twotone, iip2, compression, noise and gilbert benches are not built, so their rows stay on
+  signoff/pending.
 * No run here is of an extracted netlist. conversion reads the switches' device currents
   (@q...[ic]) and bias_op the MOS currents (@n...[ids]), which signoff allows only on the
   schematic, so both must change when the layout lands.
-* The crossings ran only bias_op. conversion and powerdown ran at the three CI corners.
-* The startup_ungated copy and power-down entered from operation were not run.
-* Mismatch ran only as the ten bias_op samples above. No conversion or powerdown run had mismatch.
+* The crossings ran only bias_op. The other benches ran at the three CI corners.
+* Power-down entered from operation was not run. The wake bench has one PD edge, the falling one.
+* Mismatch ran as the ten bias_op samples and the forty imbalance samples above. No conversion,
+  powerdown or wake run had mismatch.
