@@ -119,7 +119,8 @@ Findings on the plan
        power-down envelope is not 20 dB below the final one or when no settling time is found. PD
        opens a series switch in the injector.
      - tests/cases/wake/cases.toml, whose records with the reference dead and with PD held high
-       are both refused by benches/wake.py (tests/test_bench_posts.py::test_wake_case). Spec rows
+       are both refused by benches/wake.py (tests/test_bench_posts.py::test_wake_case), as is a
+       wake run at tt of a copy without the start-up injector, which never starts. Spec rows
        wake_time and wake_final_gain on bench wake (``signoff sim signoff/qmix.toml wake
        --schematic``): 0.77 us and 7.45 dB at ss_cold, the longest wake. Bench powerdown with the
        injector's PD switch gives 0.0003 uA at ss_cold and 0.124 uA at ff_hot, and a copy without

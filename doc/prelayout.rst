@@ -259,6 +259,12 @@ the emitters at VSS. In operation the largest Vce is far lower. The bench does n
 power-down from operation, which the crossings issue adds, so hbt_vce is not judged over that
 edge yet.
 
+A copy of the cells without the start-up injector (``sed -e '/^XMSI2 /d'`` on
+cells/qmix_bias.spice), run at tt with the same deck through ngspice outside signoff, never
+starts. Its envelope stays near 1e-10 V, numerical noise, and the post script refuses the run
+because the power-down envelope (0.94 nV) is not 20 dB below the final one (0.11 nV). That is the
+failing case of the design review's finding 8 on the circuit itself.
+
 Earlier transients on copies of the conversion deck, which are not kept, showed VGM settling more
 slowly than the first wake model. That led the analysis to count the two 1 pF gate coupling
 capacitors on VGM. ``make analysis`` then
