@@ -125,7 +125,11 @@ Findings on the plan
        --schematic``): 0.77 us and 7.45 dB at ss_cold, the longest wake. Bench powerdown with the
        injector's PD switch gives 0.0003 uA at ss_cold and 0.124 uA at ff_hot, and a copy without
        the switch, run outside CI, 22.8 and 39.8 uA, so the fault startup_ungated, planted with the
-       bias layout, will fail powerdown_current at both corners (doc/prelayout.rst).
+       bias layout, will fail powerdown_current at both corners (doc/prelayout.rst). The reverse
+       fault also exists: with mismatch, the IF outputs' DC offset makes the envelope ripple at the
+       IF rate, and two of eight samples at ss_cold fail or give no settling time though the mixer
+       wakes in 0.8 us (``signoff sim signoff/qmix.toml wake --schematic --samples 8 --corner
+       ss_cold``), listed as miss:wake_dc_offset.
    * - 9
      - Probes of inner nets are void under a layout fault.
      - moderate

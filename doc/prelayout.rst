@@ -270,6 +270,39 @@ slowly than the first wake model. That led the analysis to count the two 1 pF ga
 capacitors on VGM. ``make analysis`` then
 chose the 40 kohm filter and the 31 um C_WAKE that these runs use.
 
+Wake with mismatch
+^^^^^^^^^^^^^^^^^^
+
+``signoff sim signoff/qmix.toml wake --schematic --samples 8 --corner ss_cold`` draws eight
+fixed-seed mismatch samples at the corner of the longest wake. The specification judges
+wake_time without mismatch, so this run is outside CI. The table also gives, from each run's
+waveforms, the DC offset of the differential I and Q outputs (mean over 2 to 4 us, one IF period)
+against the IF amplitude, and the wake time of the envelope with that final offset taken out of
+both outputs after the edge.
+
+=========  =========  ===========  ===================  =======================
+sample     t_wake_us  final_cg_db  DC over amplitude    t_wake_us without DC
+=========  =========  ===========  ===================  =======================
+1          0.630      7.72         4.9 %                0.770
+2          none       (refused)    15.6 %               0.788
+3          3.087      8.57         9.2 %                0.724
+4          1.265      7.22         11.0 %               0.758
+5          0.732      7.88         2.2 %                0.785
+6          0.771      8.16         6.9 %                0.774
+7          0.955      6.97         5.6 %                0.695
+8          0.723      8.65         7.4 %                0.843
+=========  =========  ===========  ===================  =======================
+
+Mismatch leaves a DC offset of a few millivolts between the outputs of each pair, up to 16 % of
+the IF amplitude at −30 dBm. The envelope sqrt(vI² + vQ²) then ripples at the IF rate by up to
+±1.4 dB, and the post script reports 3.09 us for sample 3 and finds no settling for sample 2,
+whose bias nodes were settled by 2 us (a copy of its deck that also wrote VGM, VAUX, VLOCM and
+the reference nodes). Without the DC offset every sample comes within 1 dB by 0.84 us. The
+mixer wakes in time, but the specification's envelope does not show it once the outputs carry a
+DC offset, which the layout's asymmetry may also bring to the CI corners. This is listed as
+miss:wake_dc_offset, with a case in tests/cases/wake/cases.toml. The gain spreads from 6.97 to
+8.65 dB with the bias mismatch of miss:bias_mismatch.
+
 I/Q imbalance
 ^^^^^^^^^^^^^
 
@@ -325,5 +358,5 @@ Not run
   schematic, so both must change when the layout lands.
 * The crossings ran only bias_op. The other benches ran at the three CI corners.
 * Power-down entered from operation was not run. The wake bench has one PD edge, the falling one.
-* Mismatch ran as the ten bias_op samples and the forty imbalance samples above. No conversion,
-  powerdown or wake run had mismatch.
+* Mismatch ran as the ten bias_op samples, the forty imbalance samples and the eight wake
+  samples above. No conversion or powerdown run had mismatch.

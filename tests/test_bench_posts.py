@@ -191,7 +191,7 @@ WAKE_CASES = tomllib.loads((ROOT / "tests/cases/wake/cases.toml").read_text())
 
 
 def wake_record(folder, wakes=True, pd_falls=True, asleep_db=-40.0, bump_db=0.0, bump_at_us=2.5, final=0.04,
-                rf=0.0141, refused=None, t_wake_us=None):
+                rf=0.0141, dc_fraction=0.0, refused=None, t_wake_us=None, miss=None):
     """Writes wake.txt; the envelope follows cases.toml, and I and Q are in quadrature at 500 kHz."""
     time = WAKE_TIME
     micro = time * 1e6
@@ -202,9 +202,13 @@ def wake_record(folder, wakes=True, pd_falls=True, asleep_db=-40.0, bump_db=0.0,
     envelope = final * 10 ** (level / 20)
     phase = 2 * np.pi * IF_FREQUENCY * time
     steady = lambda value: np.full_like(time, value)
+
+    # a differential DC offset that grows with the gain, equal on I and Q
+    in_phase = envelope * (np.cos(phase) + dc_fraction / 2 ** 0.5)
+    quadrature = envelope * (np.sin(phase) + dc_fraction / 2 ** 0.5)
     columns = {"v(pd)": np.where(asleep, 1.2, 0.0) if pd_falls else steady(1.2),
-               "v(ifip)": 0.6 + envelope / 2 * np.cos(phase), "v(ifin)": 0.6 - envelope / 2 * np.cos(phase),
-               "v(ifqp)": 0.6 + envelope / 2 * np.sin(phase), "v(ifqn)": 0.6 - envelope / 2 * np.sin(phase),
+               "v(ifip)": 0.6 + in_phase / 2, "v(ifin)": 0.6 - in_phase / 2,
+               "v(ifqp)": 0.6 + quadrature / 2, "v(ifqn)": 0.6 - quadrature / 2,
                "v(rfp)": 0.3 + rf / 2 * np.cos(2 * np.pi * RF_FREQUENCY * time),
                "v(rfn)": 0.3 - rf / 2 * np.cos(2 * np.pi * RF_FREQUENCY * time),
                "v(xdut.dp)": steady(0.3), "v(xdut.dn)": steady(0.3), "v(xdut.rc)": steady(0.9),
@@ -213,7 +217,13 @@ def wake_record(folder, wakes=True, pd_falls=True, asleep_db=-40.0, bump_db=0.0,
     return columns
 
 
-@pytest.mark.parametrize("case", list(WAKE_CASES))
+def wake_case(name):
+    miss = WAKE_CASES[name].get("miss")
+    marks = [pytest.mark.xfail(strict=True, reason=f"miss: {miss}")] if miss else []
+    return pytest.param(name, marks=marks, id=name)
+
+
+@pytest.mark.parametrize("case", [wake_case(name) for name in WAKE_CASES])
 def test_wake_case(tmp_path, case):
     settings = WAKE_CASES[case]
     wake_record(tmp_path, **settings)
@@ -239,6 +249,23 @@ def test_vce_max_is_the_worst_switch(tmp_path, collector, emitter):
     assert figures(run("wake.py", tmp_path))["vce_max_v"] == pytest.approx(peak, abs=0.03)
 
 
+@pytest.mark.parametrize("rf, accepted", [(1.1e-3, True), (0.9e-3, False)])
+def test_wake_needs_an_rf_tone_at_the_pins(tmp_path, rf, accepted):
+    wake_record(tmp_path, rf=rf)
+    done = run("wake.py", tmp_path)
+    if accepted:
+        assert figures(done)["final_cg_db"] == pytest.approx(20 * math.log10(0.04 / rf), abs=0.01)
+    else:
+        refused(done, "t_wake_us")
+
+
+def test_wake_refuses_a_short_record(tmp_path):
+    columns = wake_record(tmp_path)
+    keep = WAKE_TIME < 3.9e-6
+    write(tmp_path / "wake.txt", WAKE_TIME[keep], {name: values[keep] for name, values in columns.items()})
+    refused(run("wake.py", tmp_path), "t_wake_us")
+
+
 def test_wake_refuses_a_missing_file(tmp_path):
     refused(run("wake.py", tmp_path), "t_wake_us")
 
@@ -255,10 +282,10 @@ def test_wake_refuses_a_garbled_file(tmp_path):
 IMBALANCE_TIME = np.append(np.arange(0.25e-6, 1.3e-6, STEP), 1.3e-6)
 
 
-def imbalance(folder, i_amplitude=0.04, q_amplitude=0.04, lead_deg=90.0):
+def imbalance(folder, i_amplitude=0.04, q_amplitude=0.04, lead_deg=90.0, rf=0.0141):
     time = IMBALANCE_TIME
     phase = 2 * np.pi * 2e6 * time
-    radio = 0.0141 / 2 * np.cos(2 * np.pi * 917e6 * time)
+    radio = rf / 2 * np.cos(2 * np.pi * 917e6 * time)
     in_phase = i_amplitude / 2 * np.cos(phase)
     quadrature = q_amplitude / 2 * np.cos(phase - np.radians(lead_deg))
     write(folder / "imbalance.txt", time, {"v(ifip)": 0.6 + in_phase, "v(ifin)": 0.6 - in_phase,
@@ -290,9 +317,23 @@ def test_imbalance_refuses_what_is_not_near_quadrature(tmp_path, lead_deg, accep
         refused(done, "phase_error_deg")
 
 
-def test_imbalance_refuses_a_dead_output(tmp_path):
-    refused(imbalance(tmp_path, q_amplitude=0.0009), "amplitude_db")
+@pytest.mark.parametrize("q_amplitude, rf, accepted", [(1.1e-3, 0.0141, True), (0.9e-3, 0.0141, False),
+                                                        (0.04, 1.1e-3, True), (0.04, 0.9e-3, False)])
+def test_imbalance_needs_both_outputs_and_the_rf(tmp_path, q_amplitude, rf, accepted):
+    done = imbalance(tmp_path, q_amplitude=q_amplitude, rf=rf)
+    if accepted:
+        assert figures(done)["amplitude_db"] == pytest.approx(20 * math.log10(0.04 / q_amplitude), abs=1e-3)
+    else:
+        refused(done, "amplitude_db")
 
 
 def test_imbalance_refuses_a_missing_file(tmp_path):
+    refused(run("imbalance.py", tmp_path), "amplitude_db")
+
+
+def test_imbalance_refuses_a_garbled_file(tmp_path):
+    imbalance(tmp_path)
+    lines = (tmp_path / "imbalance.txt").read_text().splitlines()
+    lines[500] = lines[500].rsplit(" ", 1)[0]
+    (tmp_path / "imbalance.txt").write_text("\n".join(lines) + "\n")
     refused(run("imbalance.py", tmp_path), "amplitude_db")

@@ -3,7 +3,8 @@
 # The envelope is its final value times 10^(level/20): asleep_db before PD falls, a ramp from -10 dB
 # at the edge to 0 dB 1 us later (1 dB low at 0.9 us after the edge), and a triangular bump of
 # bump_db at 2.5 us, 0.2 us wide on each side. The post script's mean over one LO period lags the
-# envelope by half a period, 0.55 ns.
+# envelope by half a period, 0.55 ns. dc_fraction adds a differential DC offset to I and to Q, each
+# that fraction over sqrt(2) of the envelope, as mismatch does.
 
 [reference_dead]
 wakes = false
@@ -34,3 +35,10 @@ t_wake_us = 2.30447
 bump_at_us = 3.7
 bump_db = 2.0
 refused = "no settling time"
+
+# mismatch leaves up to 16 % of the IF amplitude as DC at the outputs (8 samples at ss_cold), and the
+# envelope of vI and vQ then ripples at the IF rate; the mixer's wake is still 0.9 us
+[dc_offset]
+dc_fraction = 0.16
+t_wake_us = 0.90055
+miss = "wake_dc_offset"
