@@ -348,6 +348,16 @@ A copy of the conversion deck with gilbert_ref in place of qmix, cut to 1 us and
 outside signoff at tt (the copy is not kept), drew 2.276 mA on average over 0.5 to 1.0 us, against 2.243 mA for qmix in the same
 deck, 1.5 % more. The gilbert bench, which compares the two at equal current, is not built yet.
 
+Time in CI
+^^^^^^^^^^
+
+``.ci/run`` on a clean clone of commit 8b0a0ec, held to two cores with ``taskset -c 0,1`` and an
+empty HOME, took 30.7 minutes, of which the spec check of ``signoff run signoff/qmix.toml`` took
+29.4 minutes. That run holds conversion, powerdown, wake and imbalance at the three CI corners
+and the forty imbalance samples at tt. The same signoff run on eight cores used 58.6 CPU-minutes,
+most of it in the imbalance samples (about a minute each) and the wake runs (3.3 to 4.1 minutes
+each).
+
 Not run
 -------
 
