@@ -1,20 +1,12 @@
 qmix I/Q amplitude and phase at a 2 MHz IF
 
 .param frf=917meg flo=915meg alo=0.2 prf_dbm=-30
-* each leg's EMF, which puts prf_dbm into the 100 ohm termination of unloaded pins
-.param vrf={sqrt(200*1e-3*10**(prf_dbm/10))}
 
 XDUT vdd 0 pd rfp rfn loip loqp loin loqn ifip ifin ifqp ifqn qmix
 VDD vdd 0 {vdd}
 VPD pd 0 0
 
-* rf from 100 ohm differential into a 100 ohm termination
-VRFP rfsp 0 sin(0 {vrf} {frf} 0 0 0)
-VRFN rfsn 0 sin(0 {vrf} {frf} 0 0 180)
-RSP rfsp rfp 50
-RSN rfsn rfn 50
-RTRF rfp rfn 100
-
+.include rf_drive.sp
 .include lo_and_if.sp
 
 .control

@@ -1,21 +1,13 @@
 qmix wake from power-down, with the LO and an RF tone applied throughout
 
 .param frf=915.5meg flo=915meg alo=0.2 prf_dbm=-30
-* each leg's EMF, which puts prf_dbm into the 100 ohm termination of unloaded pins
-.param vrf={sqrt(200*1e-3*10**(prf_dbm/10))}
 
 XDUT vdd 0 pd rfp rfn loip loqp loin loqn ifip ifin ifqp ifqn qmix
 VDD vdd 0 {vdd}
 * power-down until 0.2 us, then enabled; benches/wake.py holds the same edge
 VPD pd 0 pwl(0 {vdd} 0.2u {vdd} 0.2001u 0)
 
-* rf from 100 ohm differential into a 100 ohm termination
-VRFP rfsp 0 sin(0 {vrf} {frf} 0 0 0)
-VRFN rfsn 0 sin(0 {vrf} {frf} 0 0 180)
-RSP rfsp rfp 50
-RSN rfsn rfn 50
-RTRF rfp rfn 100
-
+.include rf_drive.sp
 .include lo_and_if.sp
 
 .control
