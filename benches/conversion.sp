@@ -22,7 +22,7 @@ save @q.xdut.xcore.xqn.xq1a.qnpn13g2[ic] @q.xdut.xcore.xqn.xq1a.qnpn13g2[ie] @q.
 save @q.xdut.xcore.xqn.xq2a.qnpn13g2[ic] @q.xdut.xcore.xqn.xq2a.qnpn13g2[ie] @q.xdut.xcore.xqn.xq2b.qnpn13g2[ic] @q.xdut.xcore.xqn.xq2b.qnpn13g2[ie] @q.xdut.xcore.xqn.xq2c.qnpn13g2[ic] @q.xdut.xcore.xqn.xq2c.qnpn13g2[ie] @q.xdut.xcore.xqn.xq2d.qnpn13g2[ic] @q.xdut.xcore.xqn.xq2d.qnpn13g2[ie]
 save @q.xdut.xcore.xqn.xq3a.qnpn13g2[ic] @q.xdut.xcore.xqn.xq3a.qnpn13g2[ie] @q.xdut.xcore.xqn.xq3b.qnpn13g2[ic] @q.xdut.xcore.xqn.xq3b.qnpn13g2[ie] @q.xdut.xcore.xqn.xq3c.qnpn13g2[ic] @q.xdut.xcore.xqn.xq3c.qnpn13g2[ie] @q.xdut.xcore.xqn.xq3d.qnpn13g2[ic] @q.xdut.xcore.xqn.xq3d.qnpn13g2[ie]
 save @q.xdut.xcore.xqn.xq4a.qnpn13g2[ic] @q.xdut.xcore.xqn.xq4a.qnpn13g2[ie] @q.xdut.xcore.xqn.xq4b.qnpn13g2[ic] @q.xdut.xcore.xqn.xq4b.qnpn13g2[ie] @q.xdut.xcore.xqn.xq4c.qnpn13g2[ic] @q.xdut.xcore.xqn.xq4c.qnpn13g2[ie] @q.xdut.xcore.xqn.xq4d.qnpn13g2[ic] @q.xdut.xcore.xqn.xq4d.qnpn13g2[ie]
-tran 34.15p 2.5u 0.45u 34.15p
+tran 45.53p 2.5u 0.45u 45.53p
 
 * each switch's collector and emitter current, summed over its four instances
 let ic_p1 = @q.xdut.xcore.xqp.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xqp.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xqp.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xqp.xq1d.qnpn13g2[ic]

@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn)
 * 0.3 us of settling, then two IF periods, which are also whole periods of the RF and the LO
-tran 34.15p 1.3u 0.25u 34.15p
+tran 45.53p 1.3u 0.25u 45.53p
 wrdata imbalance.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn)
 .endc
 .end

@@ -3,7 +3,7 @@ import math
 from henquad import measure
 
 PD_FALL = 0.2e-6
-STOP = 4e-6
+STOP = 3e-6
 FINAL = 0.5e-6
 LO_FREQUENCY = 915e6
 RF_FREQUENCY = 915.5e6

@@ -14,7 +14,7 @@ VPD pd 0 pwl(0 {vdd} 0.2u {vdd} 0.2001u 0)
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(xdut.dp) v(xdut.dn) v(xdut.rc) v(xdut.rd)
-tran 34.15p 4u 0 34.15p
+tran 45.53p 3u 0 45.53p
 wrdata wake.txt v(pd) v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(xdut.dp) v(xdut.dn) v(xdut.rc) v(xdut.rd)
 .endc
 .end

@@ -130,7 +130,7 @@ def tone(time, values, frequency, start, stop):
     moments, samples = _window(time, values, start, stop, "tone")
 
     # trapezoids on the product, not the exact integral of straight lines between the samples:
-    # lines would lose sinc^2 of a tone near the step (0.03 dB at 32 steps a period), while the
+    # lines would lose sinc^2 of a tone near the step (0.05 dB at 24 steps a period), while the
     # trapezoid sum is exact for a tone on an even grid
     product = samples * np.exp(-2j * math.pi * frequency * moments)
     return complex(2 * _trapezoids(moments, product) / (stop - start))

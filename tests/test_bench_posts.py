@@ -12,7 +12,7 @@ from henquad.analysis import sizes
 
 IF_FREQUENCY = 500e3
 RF_FREQUENCY = 915.5e6
-STEP = 34.15e-12
+STEP = 45.53e-12
 TIME = np.append(np.arange(0.45e-6, 2.5e-6, STEP), 2.5e-6)
 SWITCHES = ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4")
 
@@ -186,11 +186,11 @@ def test_bias_refuses_a_missing_file(tmp_path):
 
 
 # wake.py
-WAKE_TIME = np.concatenate((np.arange(0, 3.45e-6, 1e-9), np.arange(3.45e-6, 4e-6, STEP), [4e-6]))
+WAKE_TIME = np.concatenate((np.arange(0, 2.45e-6, 1e-9), np.arange(2.45e-6, 3e-6, STEP), [3e-6]))
 WAKE_CASES = tomllib.loads((ROOT / "tests/cases/wake/cases.toml").read_text())
 
 
-def wake_record(folder, wakes=True, pd_falls=True, asleep_db=-40.0, bump_db=0.0, bump_at_us=2.5, final=0.04,
+def wake_record(folder, wakes=True, pd_falls=True, asleep_db=-40.0, bump_db=0.0, bump_at_us=1.8, final=0.04,
                 rf=0.0141, dc_fraction=0.0, refused=None, t_wake_us=None, miss=None):
     """Writes wake.txt; the envelope follows cases.toml, and I and Q are in quadrature at 500 kHz."""
     time = WAKE_TIME
@@ -241,7 +241,7 @@ def test_wake_case(tmp_path, case):
 @pytest.mark.parametrize("collector, emitter", [("v(ifqn)", "v(xdut.dp)"), ("v(xdut.rc)", "v(xdut.rd)")])
 def test_vce_max_is_the_worst_switch(tmp_path, collector, emitter):
     columns = wake_record(tmp_path)
-    moment = np.argmin(abs(WAKE_TIME - 3e-6))
+    moment = np.argmin(abs(WAKE_TIME - 2.2e-6))
     columns[collector][moment] += 0.5
     columns[emitter][moment] -= 0.4
     write(tmp_path / "wake.txt", WAKE_TIME, columns)
@@ -261,7 +261,7 @@ def test_wake_needs_an_rf_tone_at_the_pins(tmp_path, rf, accepted):
 
 def test_wake_refuses_a_short_record(tmp_path):
     columns = wake_record(tmp_path)
-    keep = WAKE_TIME < 3.9e-6
+    keep = WAKE_TIME < 2.9e-6
     write(tmp_path / "wake.txt", WAKE_TIME[keep], {name: values[keep] for name, values in columns.items()})
     refused(run("wake.py", tmp_path), "t_wake_us")
 

@@ -30,10 +30,10 @@ def test_tone_finds_amplitude_and_phase_on_an_uneven_grid():
     assert mean(time, signal, 0, 2 * PERIOD) == pytest.approx(2e-3, rel=1e-3)
 
 
-def test_tone_is_exact_for_a_tone_at_32_steps_a_period():
-    # the benches take 32 steps a LO period; straight lines between them would read 0.028 dB low
+def test_tone_is_exact_for_a_tone_at_24_steps_a_period():
+    # the benches take 24 steps a LO period; straight lines between them would read 0.050 dB low
     frequency = 915.5e6
-    time = np.arange(0, 1831 * 32 + 1) / (32 * frequency)
+    time = np.arange(0, 1831 * 24 + 1) / (24 * frequency)
     signal = 0.02 * np.cos(2 * np.pi * frequency * time + 0.3) + 0.5 * np.cos(2 * np.pi * 2 * frequency * time)
     phasor = tone(time, signal, frequency, 0, time[-1])
     assert abs(phasor) == pytest.approx(0.02, rel=1e-9)

@@ -1,8 +1,8 @@
 # envelopes of synthetic wake records, which tests/test_bench_posts.py builds with 1 ns steps, and
-# the deck's 34.15 ps over the last 0.55 us.
+# the deck's step over the last 0.55 us.
 # The envelope is its final value times 10^(level/20): asleep_db before PD falls, a ramp from -10 dB
 # at the edge to 0 dB 1 us later (1 dB low at 0.9 us after the edge), and a triangular bump of
-# bump_db at 2.5 us, 0.2 us wide on each side. The post script's mean over one LO period lags the
+# bump_db at 1.8 us, 0.2 us wide on each side. The post script's mean over one LO period lags the
 # envelope by half a period, 0.55 ns. dc_fraction adds a differential DC offset to I and to Q, each
 # that fraction over sqrt(2) of the envelope, as mismatch does.
 
@@ -29,10 +29,16 @@ t_wake_us = 0.90055
 
 [settles_just_outside]
 bump_db = 1.02
-t_wake_us = 2.30447
+t_wake_us = 1.60447
+
+# the record ends at 3 us, and a wake just past the 2 us of wake_time still gives a figure
+[settles_past_the_limit]
+bump_at_us = 2.2
+bump_db = 1.02
+t_wake_us = 2.00447
 
 [still_settling]
-bump_at_us = 3.7
+bump_at_us = 2.7
 bump_db = 2.0
 refused = "no settling time"
 
