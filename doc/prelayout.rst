@@ -101,13 +101,13 @@ Conversion and supply current
 
 ``signoff sim signoff/qmix.toml conversion --schematic`` runs benches/conversion.sp at the three CI
 corners. The RF tone is −30 dBm at 915.5 MHz, the IF 500 kHz, and the window one IF period after
-0.5 us. Each run took about 2 minutes of one core.
+0.5 us. Each run took 84 to 110 seconds of one core (Run cost, below).
 
 =======  =======  =======  =====  ======  ========  =========  ========
 corner   cg_i_db  cg_q_db  cg_db  idd_ma  vd_min_v  vbc_max_v  icie_min
 =======  =======  =======  =====  ======  ========  =========  ========
 tt       7.28     7.28     7.28   2.24    0.299     0.357      0.99875
-ss_cold  7.46     7.47     7.46   1.81    0.276     0.479      0.99882
+ss_cold  7.46     7.47     7.46   1.81    0.276     0.480      0.99882
 ff_hot   6.91     6.91     6.91   2.75    0.324     0.246      0.99905
 =======  =======  =======  =====  ======  ========  =========  ========
 
@@ -121,7 +121,7 @@ against 6.91 dB and 2.75 mA here, and at ss_cold 7.48 dB against 7.46 dB. The bu
 the switches' emitter resistance, the drain capacitance and the LO coupling capacitors, which the
 bench holds.
 
-The lowest drain voltage and the largest Vbc lie 25 to 30 mV and 30 to 45 mV above the budget's
+The lowest drain voltage and the largest Vbc lie 26 to 31 mV and 32 to 48 mV above the budget's
 (0.270, 0.250 and 0.293 V, and 0.318, 0.432 and 0.214 V at tt, ss_cold and ff_hot), because VLOCM
 comes out 8 to 10 mV above the budget and the budget takes the base at 0.19 V peak, not the
 bench's drive. The lowest Ic/Ie equals β/(β + 1) for the β of the device sweeps of the analysis
@@ -226,30 +226,31 @@ doc/design_review.rst (B7).
 Wake
 ^^^^
 
-``signoff sim signoff/qmix.toml wake --schematic`` runs benches/wake.sp for 4 us with the LO and
+``signoff sim signoff/qmix.toml wake --schematic`` runs benches/wake.sp for 3 us with the LO and
 the conversion bench's RF tone on throughout, and PD falling at 0.2 us. The post script forms the
 envelope sqrt(vI² + vQ²) of the differential IF outputs, takes its mean over each LO period, and
 calls its mean over the last 0.5 us the final value. t_wake_us runs from the PD edge to the last
 moment the envelope is more than 1 dB from that value. final_cg_db is the final envelope over the
 RF amplitude at the pins (over the 457 whole RF periods of the last 0.5 us), and vce_max_v the
 largest collector less emitter voltage of the 32 switch instances and the replica quad over the
-whole run. Each run took 3.3 to 4.1 minutes of one core.
+whole run. Each run took 1.5 to 2.0 minutes of one core.
 
 =======  =========  ===========  =========
 corner   t_wake_us  final_cg_db  vce_max_v
 =======  =========  ===========  =========
 tt       0.297      7.28         1.201
-ss_cold  0.765      7.45         1.081
+ss_cold  0.766      7.45         1.081
 ff_hot   0.159      6.92         1.321
 =======  =========  ===========  =========
 
 wake_time (2 us or less) and wake_final_gain (6 dB or more) are met at the three corners. The
 envelope is exactly zero in power-down, where both IF outputs sit at VDD, so the 20 dB test is
-met by far. The envelope stays below −90 dB for 0.15 us after the edge at tt and 0.25 us at
-ss_cold, while the reference starts, and then comes within 1 dB in a further 0.15 us at tt and
-0.52 us at ss_cold. The analysis's wake model
-(doc/analysis.rst) gives 0.66, 0.99 and 0.45 us at the three corners, longer at each, because it
-takes VGM from VSS and 0.2 us for the reference at every corner.
+met by far. In the runs of the 4 us record at 1/32 of the LO period, before the change under Run
+cost, the envelope stayed below −90 dB for 0.15 us after the edge at tt and 0.25 us at ss_cold,
+while the reference started, and then came within 1 dB in a further 0.15 us at tt and 0.52 us at
+ss_cold. The analysis's wake model (doc/analysis.rst) gives 0.66, 0.99 and 0.45 us at the three
+corners, longer at each, because it takes VGM from VSS and 0.2 us for the reference at every
+corner.
 
 Two figures are checked by a second computation. final_cg_db comes within 0.01 dB of cg_db of the
 conversion bench at each corner (7.28, 7.46 and 6.91 dB), which measures the same gain as a DFT
@@ -275,10 +276,11 @@ Wake with mismatch
 
 ``signoff sim signoff/qmix.toml wake --schematic --samples 8 --corner ss_cold`` draws eight
 fixed-seed mismatch samples at the corner of the longest wake. The specification judges
-wake_time without mismatch, so this run is outside CI. The table also gives, from each run's
-waveforms, the DC offset of the differential I and Q outputs (mean over 2 to 4 us, one IF period)
-against the IF amplitude, and the wake time of the envelope with that final offset taken out of
-both outputs after the edge.
+wake_time without mismatch, so this run is outside CI. It was made at commit b327ddb, on the 4 us
+record at 1/32 of the LO period, and was not repeated on the 3 us record. The table also gives,
+from each run's waveforms, the DC offset of the differential I and Q outputs (mean over 2 to
+4 us, one IF period) against the IF amplitude, and the wake time of the envelope with that final
+offset taken out of both outputs after the edge.
 
 =========  =========  ===========  ===================  =======================
 sample     t_wake_us  final_cg_db  DC over amplitude    t_wake_us without DC
@@ -301,7 +303,8 @@ the reference nodes). Without the DC offset every sample comes within 1 dB by 0.
 mixer wakes in time, but the specification's envelope does not show it once the outputs carry a
 DC offset, which the layout's asymmetry may also bring to the CI corners. This is listed as
 miss:wake_dc_offset, with a case in tests/cases/wake/cases.toml. The gain spreads from 6.97 to
-8.65 dB with the bias mismatch of miss:bias_mismatch.
+8.65 dB with the bias mismatch of miss:bias_mismatch. On the 3 us record sample 3, last outside
+the band 3.09 us after the edge, would be refused as not settled instead of reported.
 
 I/Q imbalance
 ^^^^^^^^^^^^^
@@ -311,17 +314,17 @@ at 917 MHz, so the IF is 2 MHz, and takes the I and Q tones over two IF periods 
 window is also a whole number of RF and LO periods. amplitude_db is I over Q, and
 phase_error_deg is the lead of I over Q less 90 degrees. I leads Q for an RF above the LO, and
 the post script takes the error from whichever quadrature is nearer, so swapped outputs flip both
-signs. Each run took about a minute of one core at tt and 1.6 minutes at ss_cold.
+signs. Each run took 40 seconds of one core at tt and 54 seconds at ss_cold.
 
 =======  ============  ===============
 corner   amplitude_db  phase_error_deg
 =======  ============  ===============
-tt       −0.0068       −0.029
-ss_cold  −0.0157       −0.053
-ff_hot   −0.0015       −0.008
+tt       −0.0076       −0.029
+ss_cold  −0.0151       −0.068
+ff_hot   −0.0019       −0.007
 =======  ============  ===============
 
-Without mismatch the schematic is balanced to within 0.02 dB and 0.06 degrees, so
+Without mismatch the schematic is balanced to within 0.02 dB and 0.07 degrees, so
 iq_amplitude_corners is met with 0.48 dB to spare, which the layout's asymmetry may use.
 
 ``signoff sim signoff/qmix.toml imbalance --schematic --samples 40 --corner tt`` draws the
@@ -330,8 +333,8 @@ specification's 40 fixed-seed mismatch samples of the whole mixer.
 ===============  ================  ======  =====  ================
 figure           range             mean    sigma  mean ± 3 sigma
 ===============  ================  ======  =====  ================
-amplitude_db     −0.189 to +0.123  +0.003  0.068  −0.201 to +0.206
-phase_error_deg  −0.115 to +0.021  −0.033  0.028  −0.118 to +0.051
+amplitude_db     −0.190 to +0.123  +0.002  0.068  −0.202 to +0.205
+phase_error_deg  −0.116 to +0.023  −0.033  0.029  −0.121 to +0.054
 ===============  ================  ======  =====  ================
 
 iq_amplitude_mismatch (within ±0.5 dB at mean ± 3 sigma) is met, and the stretch row
@@ -345,18 +348,366 @@ Gilbert reference
 ^^^^^^^^^^^^^^^^^
 
 A copy of the conversion deck with gilbert_ref in place of qmix, cut to 1 us and run with ngspice
-outside signoff at tt (the copy is not kept), drew 2.276 mA on average over 0.5 to 1.0 us, against 2.243 mA for qmix in the same
-deck, 1.5 % more. The gilbert bench, which compares the two at equal current, is not built yet.
+outside signoff at tt (the copy is not kept), drew 2.276 mA on average over 0.5 to 1.0 us,
+against 2.243 mA for qmix in the same deck, 1.5 % more. The gilbert bench, which compares the
+two at equal current, is not built yet.
 
-Time in CI
-^^^^^^^^^^
+Run cost
+--------
 
-``.ci/run`` on a clean clone of commit 8b0a0ec, held to two cores with ``taskset -c 0,1`` and an
-empty HOME, took 30.7 minutes, of which the spec check of ``signoff run signoff/qmix.toml`` took
-29.4 minutes. That run holds conversion, powerdown, wake and imbalance at the three CI corners
-and the forty imbalance samples at tt. The same signoff run on eight cores used 58.6 CPU-minutes,
-most of it in the imbalance samples (about a minute each) and the wake runs (3.3 to 4.1 minutes
-each).
+CI runs ``.ci/run`` on two cores and must finish within 60 minutes. Nearly all of that time is the
+spec check of ``signoff run signoff/qmix.toml``, which simulates the whole mixer once for each
+corner and sample of every row. In a conversion run at tt, 98 of the 118 seconds went to loading
+the matrix (the VBIC and PSP device evaluations), 12 to factoring it and 3 to solving it, by
+ngspice's ``rusage all`` at the end of a copy of the ff1196b deck run on one core outside
+signoff. Every run of the study below took exactly its transient over the maximum step in time
+points, with no rejected point, so the maximum step fixes the number of points and the cost
+follows the points times the Newton iterations at each.
+
+Cost of each run
+^^^^^^^^^^^^^^^^
+
+``.ci/run`` was run on clean clones held to two cores (``taskset -c 0,1 bash .ci/run``, empty
+HOME), before the changes below at commit ff1196b and after them at commit 2a2ed3a, with nothing
+else running on the machine. The whole run took 36 min 13 s before (67.9 CPU-minutes of user
+time) and 22 min 21 s after (42.2 CPU-minutes). The spec check took 2,072 s and 1,253 s of it.
+
+signoff runs two bench runs at a time on the two cores, so each has a core of its own. The
+seconds below run from the writing of each run's deck to the end of its post script, from the
+file times in build/signoff/qmix/spec. Their sum with DRC and pytest exceeds the run's user and
+system time by 2 to 3 %, because DRC runs beside the spec check and the runs that share a core
+with it count its time too. Timings on this machine also spread from run to run: the 40
+imbalance samples, which differ only in their seed, took 55 to 88 s each before and 39 to 51 s
+after. The iteration counts of the study below repeat exactly, so they measure each change.
+
+===============  ================  ==========  =========
+run              corner            before (s)  after (s)
+===============  ================  ==========  =========
+conversion       tt                117         94
+conversion       ss_cold           200         111
+conversion       ff_hot            105         84
+imbalance        tt                70          41
+imbalance        ss_cold           129         54
+imbalance        ff_hot            72          40
+imbalance        40 samples at tt  2,609       1,713
+wake             tt                197         92
+wake             ss_cold           241         122
+wake             ff_hot            232         97
+powerdown        tt                13          7
+powerdown        ss_cold           8           7
+powerdown        ff_hot            8           7
+every bench run                    4,002       2,469
+===============  ================  ==========  =========
+
+The imbalance samples, one run each at tt:
+
+======  ======  =====  ======  ======  =====  ======  ======  =====  ======  ======  =====
+sample  before  after  sample  before  after  sample  before  after  sample  before  after
+======  ======  =====  ======  ======  =====  ======  ======  =====  ======  ======  =====
+1       57      44     11      67      41     21      57      51     31      63      39
+2       57      41     12      63      42     22      55      46     32      65      40
+3       59      44     13      64      48     23      57      44     33      60      41
+4       57      42     14      59      48     24      62      44     34      72      40
+5       68      43     15      62      44     25      65      41     35      79      43
+6       72      43     16      63      43     26      82      43     36      76      45
+7       58      41     17      59      43     27      77      40     37      76      46
+8       62      41     18      59      45     28      64      41     38      88      44
+9       72      40     19      62      44     29      58      39     39      81      42
+10      65      40     20      58      46     30      61      40     40      71      41
+======  ======  =====  ======  ======  =====  ======  ======  =====  ======  ======  =====
+
+The other checks took, in signoff's own count, 116 s and 94 s of DRC (switch_quad), 1 s of LVS
+and 1 s of extraction, and pytest 77 s and 66 s. qmix has no layout yet, so LVS and extraction
+have only switch_quad to do.
+
+Cheaper runs
+^^^^^^^^^^^^
+
+Each change was run on copies of the decks that signoff wrote at ff1196b (``.ci/run`` on a clean
+clone), with only the ``tran`` line or the solver option changed, through ngspice outside signoff
+on one core each, up to six at a time. The copies are not kept. The post scripts of the benches read
+their waveforms, with the window constants changed where the window was. A change was taken only
+where every figure moved by less than 0.01 dB of gain, amplitude imbalance or final gain,
+0.05 degrees of phase, 2 % of wake time, 2 mV of Vce, drain voltage or Vbc, and 0.5 % of a
+current, at the three CI corners and, for the imbalance bench, at each of the 40 mismatch
+samples. The iterations are the Newton iterations of the transient against the same run at 1/32
+of the LO period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 14 38 8 6
+
+   * - change
+     - bench
+     - runs
+     - largest move
+     - iterations
+     - taken
+   * - KLU in place of Sparse 1.3
+     - conversion
+     - three corners
+     - 3e-5 dB, 0.001 % of current
+     - 1.00
+     - yes
+   * - KLU in place of Sparse 1.3
+     - bias_op
+     - ten corners
+     - none in the five digits printed
+     - not counted
+     - yes
+   * - step 1/24 of the LO period (45.53 ps)
+     - conversion
+     - three corners
+     - 0.0005 dB of gain, 0.60 mV of Vbc, 0.48 mV of drain at ss_cold
+     - 0.79 to 0.82
+     - yes
+   * - step 1/20 (54.64 ps)
+     - conversion
+     - three corners
+     - 0.0011 dB, 0.50 mV of Vbc at ss_cold
+     - 0.71 to 0.73
+     - no, see imbalance
+   * - step 1/16 (68.3 ps)
+     - conversion
+     - three corners
+     - 0.0149 dB of Q gain and 3.2 mV of drain at ss_cold
+     - 0.60 to 0.67
+     - no
+   * - step 1/12 (91.1 ps)
+     - conversion
+     - tt
+     - 0.0206 dB of I gain
+     - 0.51
+     - no
+   * - settling 0.3 us in place of 0.5 us
+     - conversion
+     - tt
+     - 0.0104 dB of Q gain, 3.8 mV of Vbc, 0.12 % of current
+     - 0.92
+     - no
+   * - step 1/24
+     - imbalance
+     - three corners, 40 samples
+     - 0.0143 degrees at ss_cold, 0.0015 dB and 0.0047 degrees over the samples
+     - 0.79 to 0.81
+     - yes
+   * - step 1/20
+     - imbalance
+     - ss_cold, 40 samples
+     - 0.0135 dB and 0.100 degrees, four samples past 0.01 dB and six past 0.05 degrees
+     - 0.73 at ss_cold
+     - no
+   * - one IF period (0.3 to 0.8 us) in place of two, at 1/24
+     - imbalance
+     - three corners
+     - 0.053 degrees and 0.0096 dB at ss_cold
+     - 0.49 to 0.50
+     - no
+   * - settling 0.15 us and one IF period, at 1/24
+     - imbalance
+     - three corners
+     - 0.32 degrees and 0.044 dB at ss_cold
+     - 0.40 to 0.41
+     - no
+   * - settling 0.2 us and two IF periods, at 1/24
+     - imbalance
+     - ss_cold
+     - 0.042 dB
+     - 0.73
+     - no
+   * - step 1/24, record of 3 us in place of 4 us
+     - wake
+     - three corners
+     - 0.045 % of wake time, 0.0006 dB of final gain, no change of Vce
+     - 0.56 in points
+     - yes
+   * - step 1/20, record of 3 us
+     - wake
+     - ss_cold
+     - 0.25 % of wake time, 0.0009 dB
+     - 0.47 in points
+     - no, see imbalance
+   * - reltol 2e-3 in place of 1e-3, at 1/24 with KLU
+     - conversion, imbalance
+     - conversion at three corners, imbalance at tt and ss_cold
+     - 0.0008 dB of imbalance at tt, 0.015 degrees at ss_cold
+     - 0.77 to 0.80
+     - no, see the budget
+
+At 1/20 of the LO period the conversion and wake figures stay within the bounds, but the
+imbalance of mismatched samples does not, so every bench that moved takes 1/24. The moves are
+not monotonic in the step, and 1/16 moves the Q gain about four times as far as the I gain at
+ss_cold. The truncation-error control rejected no point at any step, so the step alone sets the
+number of points.
+
+The IF windows are whole periods of the IF, and the imbalance window also of the 915 MHz LO and
+the 917 MHz RF. One IF period of 0.5 us holds 457.5 LO periods, and its amplitude and phase,
+taken in the 1/32 run at ss_cold with windows starting every 0.1 us from 0.3 to 0.8 us, spread
+over 0.037 dB and 0.22 degrees, so the two-period window stays. The settling before each window
+stays as it was, because a shorter one moved the figures past the bounds (0.3 us for conversion,
+0.2 us for imbalance).
+
+The wake record ends at 3 us, and the final value is the mean over 2.5 to 3 us. A wake of up to
+2.3 us after the PD edge is still found, so a mixer that wakes past the 2 us of wake_time still
+gets a figure that fails the row, and one that has not settled by 2.5 us is refused as before
+(tests/cases/wake/cases.toml, settles_past_the_limit and still_settling). The powerdown bench
+keeps 1/32 of the LO period, because its three runs take 22 s in all, and so does bias_op, which
+runs only with the crossings.
+
+Before and after
+^^^^^^^^^^^^^^^^
+
+The figures of the spec check of the two ``.ci/run`` runs above, before (1/32 of the LO period,
+the 4 us wake record, Sparse 1.3) and after (1/24, 3 us, KLU). Every figure moved by less than
+its bound. The largest moves are 0.0005 dB of conversion gain and 0.6 mV of Vbc at ss_cold,
+0.0008 dB of amplitude imbalance at tt and 0.014 degrees of phase at ss_cold, 0.05 % of wake time
+and 0.0006 dB of final gain at ss_cold, and 0.001 % of a current.
+
+=======  ======  =======  =======  ======  ========  =========  ========
+corner   run     cg_i_db  cg_q_db  idd_ma  vd_min_v  vbc_max_v  icie_min
+=======  ======  =======  =======  ======  ========  =========  ========
+tt       before  7.2775   7.2800   2.2397  0.2988    0.3570     0.998753
+         after   7.2775   7.2800   2.2397  0.2990    0.3572     0.998752
+ss_cold  before  7.4608   7.4683   1.8097  0.2756    0.4791     0.998822
+         after   7.4613   7.4688   1.8097  0.2761    0.4797     0.998821
+ff_hot   before  6.9147   6.9150   2.7472  0.3236    0.2459     0.999051
+         after   6.9146   6.9149   2.7472  0.3237    0.2456     0.999051
+=======  ======  =======  =======  ======  ========  =========  ========
+
+=======  ======  ============  ===============
+corner   run     amplitude_db  phase_error_deg
+=======  ======  ============  ===============
+tt       before  −0.00684      −0.0293
+         after   −0.00763      −0.0295
+ss_cold  before  −0.01570      −0.0533
+         after   −0.01514      −0.0675
+ff_hot   before  −0.00148      −0.0083
+         after   −0.00190      −0.0071
+=======  ======  ============  ===============
+
+=======  ======  =========  ===========  =========
+corner   run     t_wake_us  final_cg_db  vce_max_v
+=======  ======  =========  ===========  =========
+tt       before  0.2971     7.2801       1.2007
+         after   0.2970     7.2800       1.2007
+ss_cold  before  0.7653     7.4536       1.0805
+         after   0.7657     7.4530       1.0805
+ff_hot   before  0.1587     6.9198       1.3212
+         after   0.1587     6.9196       1.3212
+=======  ======  =========  ===========  =========
+
+The powerdown deck is unchanged, and KLU alone moved its current in the seventh digit.
+
+=======  ======  =========
+corner   run     ipd_ua
+=======  ======  =========
+tt       before  0.0032560
+         after   0.0032559
+ss_cold  before  0.0003143
+         after   0.0003143
+ff_hot   before  0.1241564
+         after   0.1241563
+=======  ======  =========
+
+Over the 40 imbalance samples at tt, no sample's amplitude moved by more than 0.0015 dB nor its
+phase by more than 0.0047 degrees, and mean ± 3 sigma moved by 0.001 dB and 0.004 degrees.
+
+===============  ======  ================  ======  =====  ================
+figure           run     range             mean    sigma  mean ± 3 sigma
+===============  ======  ================  ======  =====  ================
+amplitude_db     before  −0.189 to +0.123  +0.003  0.068  −0.201 to +0.206
+                 after   −0.190 to +0.123  +0.002  0.068  −0.202 to +0.205
+phase_error_deg  before  −0.115 to +0.021  −0.033  0.028  −0.118 to +0.051
+                 after   −0.116 to +0.023  −0.033  0.029  −0.121 to +0.054
+===============  ======  ================  ======  =====  ================
+
+bench bias_op, which runs only with the crossings, has no change but KLU. It gave the same
+figures to the five digits printed at all ten corners
+(``signoff sim signoff/qmix_crossings.toml bias_op --schematic`` at ff1196b and at 2a2ed3a).
+
+Budget for the rest of the plan
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The parts of the plan still to come are estimated below from the runs after the change. A
+transient of the whole mixer costs 35, 44 and 33 s per simulated microsecond at tt, ss_cold and
+ff_hot (the conversion runs), so 1.9 CPU-minutes per microsecond for the three corners. Where a
+bench is not written, its length is the one the plan gives it. The extracted netlist is taken as
+1.2 times the cost of the schematic, because Magic's capacitance-only extraction adds capacitors
+to the nets and no nodes. That factor is assumed and must be measured when the layout lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 54 12
+
+   * - part
+     - runs
+     - CPU-minutes
+   * - spec check as it stands
+     - measured above
+     - 41
+   * - twotone
+     - three corners, two levels of 2 us settling and a 10 us window. A probe at tt (a copy of the
+       conversion deck with two tones at −15 dBm each, 12 us, not kept) took 427 s at 1/24 of the
+       LO period and gave an IIP3 0.005 dB from that at 1/32, and 0.41 dB off at 1/16.
+     - 45
+   * - iip2
+     - eight samples at tt, 0.3 us settling and a 2 us window
+     - 11
+   * - compression
+     - three corners, seven levels from −30 to 0 dBm at a 2 MHz IF in one record, each 0.3 us of
+       settling and a 1 us window
+     - 17
+   * - noise
+     - three corners, 0.5 us settling and 10 us of trnoise, with 1.3 times the cost for the added
+       noise sources
+     - 26
+   * - gilbert
+     - three corners, two mixers in one deck for the conversion bench's 2.5 us
+     - 9
+   * - wake with the power-down edge
+     - 1 us more at each corner
+     - 2
+   * - every bench on the extracted netlist
+     - 0.2 times the 151 CPU-minutes above
+     - 30
+   * - faults that simulate, on the extracted netlist
+     - npn_half_emitter and switch_half_area (iq_amplitude_corners, three imbalance runs, 2 each),
+       mgtr_aux_removed (iip3, the twotone runs, 45), wake_cap_tenfold and pd_pull_reversed
+       (wake_time and hbt_vce, three wake runs with the edge, 7 each) and startup_ungated
+       (powerdown_current, 0.4), times 1.2
+     - 76
+   * - faults in the layout
+     - load_short (lvs), guard_ring_deleted (the layout check) and spacing_cut (drc of the core),
+       with the copy and build of all nine faults
+     - 7
+   * - drc, lvs and pex
+     - ten cells. DRC of switch_quad took 94 to 116 s. gm_pair, load_array, lo_caps, if_caps,
+       rf_caps and route_demo are taken at the same, qmix_core, qmix_bias and qmix at 3 minutes
+       each, and LVS and extraction at half a minute a cell.
+     - 25
+   * - klayout-pex and the Verilog-A view
+     - the second extraction, a conversion run at tt on it, and the model against the transistor
+       level at tt
+     - 5
+   * - install, build and pytest
+     - as now, with the tests still to come
+     - 3
+   * - total
+     -
+     - 297
+
+The plan does not fit. 297 CPU-minutes are about 149 minutes on two cores, 89 minutes past the
+60 that CI allows, and the spec check alone on the extracted netlist (181 CPU-minutes) is past the
+120 CPU-minutes that two cores give in an hour. The largest parts are the twotone runs and the
+mgtr_aux_removed fault that repeats them (108 CPU-minutes extracted), the 43 imbalance runs
+(37), the noise bench (31) and the faults on the wake bench (17). doc/analysis.rst expects
+mgtr_aux_removed to stay listed, because M1 alone gives 14.1 dBm or more against the +2 dBm of
+the iip3 row, so its 54 CPU-minutes buy a listed fault. The twotone bench can share one
+settling between its two levels, which saves about 4 CPU-minutes. No other change within the
+bounds of this study was found that saves more than a few percent: a reltol of 2e-3 took 1 to
+2 % fewer iterations (conversion at the three corners, imbalance at tt and ss_cold, all within
+the bounds) and was not taken, because the twotone figures move with the tolerance (the plan gives
++13.7 dBm at the default reltol and +14.9 dBm at 1e-5, at tt).
 
 Not run
 -------
@@ -370,3 +721,8 @@ Not run
 * Power-down entered from operation was not run. The wake bench has one PD edge, the falling one.
 * Mismatch ran as the ten bias_op samples, the forty imbalance samples and the eight wake
   samples above. No conversion or powerdown run had mismatch.
+* The changes of Run cost were run at the three CI corners, and for the imbalance at the forty
+  samples. The crossings ran bias_op alone after the change, and the eight wake samples at
+  ss_cold were not repeated on the 3 us record.
+* The budget's benches are estimates from the lengths in the plan, and its 1.2 for the extracted
+  netlist is assumed. Only the twotone probe at tt was run.
