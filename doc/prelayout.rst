@@ -425,7 +425,7 @@ Cheaper runs
 
 Each change was run on copies of the decks that signoff wrote at ff1196b (``.ci/run`` on a clean
 clone), with only the ``tran`` line or the solver option changed, through ngspice outside signoff
-on one core each, up to six at a time. The copies are not kept. The post scripts of the benches read
+on one core each, up to six at a time. The copies are not kept. The benches' post scripts read
 their waveforms, with the window constants changed where the window was. A change was taken only
 where every figure moved by less than 0.01 dB of gain, amplitude imbalance or final gain,
 0.05 degrees of phase, 2 % of wake time, 2 mV of Vce, drain voltage or Vbc, and 0.5 % of a
@@ -535,10 +535,9 @@ of the LO period.
      - no, see the budget
 
 At 1/20 of the LO period the conversion and wake figures stay within the bounds, but the
-imbalance of mismatched samples does not, so every bench that moved takes 1/24. The moves are
-not monotonic in the step, and 1/16 moves the Q gain about four times as far as the I gain at
-ss_cold. The truncation-error control rejected no point at any step, so the step alone sets the
-number of points.
+imbalance of mismatched samples does not, so every bench that moved takes 1/24. The
+truncation-error control rejected no point at any step, so the step alone sets the number of
+points.
 
 The IF windows are whole periods of the IF, and the imbalance window also of the 915 MHz LO and
 the 917 MHz RF. One IF period of 0.5 us holds 457.5 LO periods, and its amplitude and phase,
