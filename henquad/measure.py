@@ -11,6 +11,9 @@ NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?|[+-]?(nan|inf|infini
 IDENTIFIER = re.compile(r"[a-z_][a-z0-9_]*")
 PERIOD_TOLERANCE = 1e-6
 
+# the specification refers dBm to the 100 ohm differential termination at the RF pins
+TERMINATION = 100.0
+
 
 class MeasureError(ValueError):
     pass
@@ -136,6 +139,21 @@ def tone(time, values, frequency, start, stop):
     return complex(2 * _trapezoids(moments, product) / (stop - start))
 
 
+def hann_tone(time, values, frequency, start, stop):
+    """Phasor as tone() gives it, under a Hann taper over the window.
+
+    The window must hold whole periods of its own base frequency 1 / (stop - start), and the tone a
+    whole number of those. A tone on the next bin either side then adds half its amplitude, one
+    further off nothing, and a slow drift through the window leaks into bin k as 1 / (k (k^2 - 1))
+    of what it leaks without the taper, 1 / k.
+    """
+    periods(start, stop, frequency)
+    moments, samples = _window(time, values, start, stop, "hann_tone")
+    taper = 1 - np.cos(2 * math.pi * (moments - start) / (stop - start))
+    product = taper * samples * np.exp(-2j * math.pi * frequency * moments)
+    return complex(2 * _trapezoids(moments, product) / (stop - start))
+
+
 def mean(time, values, start, stop):
     moments, samples = _window(time, values, start, stop, "mean")
     return float(_trapezoids(moments, samples) / (stop - start))
@@ -204,6 +222,61 @@ def db10(x):
     if not (_real(x) and x > 0):
         raise MeasureError(f"db10: {x} is not a positive finite number")
     return 10 * math.log10(x)
+
+
+def dbm(amplitude, resistance=TERMINATION):
+    """Power in dBm of a tone of peak amplitude (V) across a resistance (ohm)."""
+    if not (_real(resistance) and resistance > 0):
+        raise MeasureError(f"dbm: resistance {resistance} is not positive")
+    if not (_real(amplitude) and amplitude > 0):
+        raise MeasureError(f"dbm: amplitude {amplitude} is not a positive finite number")
+    return db10(amplitude**2 / (2 * resistance) / 1e-3)
+
+
+def intercept_dbm(input_dbm, fundamental, product, order):
+    """Input power at which a product of the given order, rising order dB a dB, would meet the fundamental.
+
+    fundamental and product are output amplitudes at one input power per tone, input_dbm. For a third-order
+    product this is IIP3 = Pin + (Pfund - Pim3) / 2, and for a second-order one IIP2 = Pin + Pfund - Pim2.
+    """
+    if order not in (2, 3):
+        raise MeasureError(f"intercept_dbm: order {order} is not 2 or 3")
+    if not _real(input_dbm):
+        raise MeasureError(f"intercept_dbm: input power {input_dbm} is not finite")
+    return input_dbm + (db20(fundamental) - db20(product)) / (order - 1)
+
+
+def slope(input_low, input_high, output_low, output_high):
+    """Rise of an output amplitude in dB a dB of input power, between two input powers in dBm."""
+    if not (_real(input_low) and _real(input_high)) or input_high - input_low < 1.0:
+        raise MeasureError(f"slope: input powers {input_low} and {input_high} dBm do not rise by 1 dB or more")
+    return (db20(output_high) - db20(output_low)) / (input_high - input_low)
+
+
+def falls_by(levels, gains, drop):
+    """The level at which a gain (dB) has fallen by drop from its value at the first, lowest level.
+
+    The levels must rise; between two levels the gain is taken on a straight line. Where the gain never
+    falls that far, there is no such level, and that is an error.
+    """
+    levels = np.asarray(levels, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if levels.ndim != 1 or levels.shape != gains.shape or len(levels) < 2:
+        raise MeasureError("falls_by: levels and gains must be equal lists of two or more")
+    if not (np.isfinite(levels).all() and np.isfinite(gains).all()):
+        raise MeasureError("falls_by: a level or a gain is not finite")
+    if (np.diff(levels) <= 0).any():
+        raise MeasureError("falls_by: the levels do not rise")
+    if not (_real(drop) and drop > 0):
+        raise MeasureError(f"falls_by: drop {drop} is not positive")
+    target = gains[0] - drop
+    below = np.flatnonzero(gains <= target)
+    if not len(below):
+        raise MeasureError(f"falls_by: the gain falls at most {gains[0] - gains.min():.3f} dB from"
+                           f" {gains[0]:.3f} dB up to {levels[-1]:.3f}, not {drop:g} dB")
+    last = below[0]
+    share = (gains[last - 1] - target) / (gains[last - 1] - gains[last])
+    return float(levels[last - 1] + share * (levels[last] - levels[last - 1]))
 
 
 def _pick(named, measure, choose):

@@ -1,5 +1,8 @@
+import importlib.util
 import math
 import os
+import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -8,6 +11,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
+from henquad import measure
 from henquad.analysis import sizes
 
 IF_FREQUENCY = 500e3
@@ -25,9 +29,24 @@ def write(path, time, columns):
     np.savetxt(path, np.column_stack([time, *columns.values()]), fmt="% .8e", header=header, comments="")
 
 
-def run(script, folder):
+def run(script, folder, corner=None):
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    if corner is not None:
+        environment["SIGNOFF_CORNER"] = corner
     return subprocess.run([sys.executable, f"benches/{script}"], cwd=ROOT, capture_output=True, text=True,
-                          timeout=120, env={**os.environ, "SIGNOFF_DIR": str(folder)})
+                          timeout=120, env=environment)
+
+
+def bench(name):
+    specification = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def leg(dbm):
+    """Differential amplitude at the pins for a power a tone into the 100 ohm termination."""
+    return math.sqrt(200e-3 * 10 ** (dbm / 10))
 
 
 def figures(done):
@@ -39,6 +58,14 @@ def refused(done, figure):
     assert done.returncode != 0
     assert any(line.startswith("Error:") for line in done.stderr.splitlines()), done.stderr
     assert f"{figure} =" not in done.stdout
+
+
+def garble(path, row):
+    lines = path.read_text().splitlines()
+    fields = lines[row].split()
+    fields[2] = "overflow"
+    lines[row] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
 
 
 # conversion.py
@@ -337,3 +364,390 @@ def test_imbalance_refuses_a_garbled_file(tmp_path):
     lines[500] = lines[500].rsplit(" ", 1)[0]
     (tmp_path / "imbalance.txt").write_text("\n".join(lines) + "\n")
     refused(run("imbalance.py", tmp_path), "amplitude_db")
+
+
+# twotone.py
+twotone_bench = bench("twotone")
+TWOTONE_TIME = np.linspace(0.45e-6, 20.8e-6, 101751)
+TWOTONE_STEP = (twotone_bench.WINDOWS["low"][1] + twotone_bench.WINDOWS["high"][0]) / 2
+IF_PATHS = {"i": ("v(ifip)", "v(ifin)", 0.0), "q": ("v(ifqp)", "v(ifqn)", np.pi / 2)}
+
+
+def record_columns(rf, outputs):
+    """Columns of a two-tone or compression record from the differential pins and outputs, which sit at 0.7 V."""
+    columns = {"v(rfp)": rf / 2, "v(rfn)": -rf / 2}
+    for path, (name_p, name_n, _) in IF_PATHS.items():
+        columns[name_p] = 0.7 + outputs[path] / 2
+        columns[name_n] = 0.7 - outputs[path] / 2
+    return columns
+
+
+def twotone_record(folder, pin_dbm=-25.0, fundamental=0.1, products=None, slope=3.0, tones_db=0.0, floor=0.0,
+                   stop=20.8e-6):
+    """Writes twotone.txt, the high level 10 dB above the low from between the windows on.
+
+    products gives the IM3 amplitudes (lower, upper) of each path at the low level, 1e-4 V unless named.
+    """
+    time = TWOTONE_TIME[TWOTONE_TIME <= stop]
+    high = time > TWOTONE_STEP
+    stepped = lambda amplitude, rise_db: amplitude * np.where(high, 10 ** (rise_db / 20), 1.0)
+    wave = lambda frequency, shift=0.0: np.cos(2 * np.pi * frequency * time - shift)
+
+    first, second = twotone_bench.RF_FREQUENCIES
+    rf = stepped(leg(pin_dbm), 10) * (wave(first) + 10 ** (tones_db / 20) * wave(second))
+    outputs = {}
+    for path, (_, _, shift) in IF_PATHS.items():
+        lower, upper = {"i": (1e-4, 1e-4), "q": (1e-4, 1e-4), **(products or {})}[path]
+        outputs[path] = (stepped(fundamental, 10) * (wave(500e3, shift) + wave(700e3, shift))
+                         + stepped(lower, 10 * slope) * wave(300e3, shift)
+                         + stepped(upper, 10 * slope) * wave(900e3, shift) + floor * wave(2.4e6))
+    write(folder / "twotone.txt", time, record_columns(rf, outputs))
+    return run("twotone.py", folder)
+
+
+def iip3_by_hand(pin_dbm, fundamental, product):
+    return pin_dbm + (20 * math.log10(fundamental) - 20 * math.log10(product)) / 2
+
+
+@pytest.fixture(scope="module")
+def known_im3(tmp_path_factory):
+    return figures(twotone_record(tmp_path_factory.mktemp("twotone"), products={"q": (2e-4, 1e-4)}))
+
+
+def test_iip3_of_a_known_im3(known_im3):
+    assert known_im3["iip3_i_lower_dbm"] == pytest.approx(iip3_by_hand(-25.0, 0.1, 1e-4), abs=0.1)
+    assert known_im3["iip3_q_lower_dbm"] == pytest.approx(iip3_by_hand(-25.0, 0.1, 2e-4), abs=0.1)
+    assert known_im3["pin_low_dbm"] == pytest.approx(-25.0, abs=1e-6)
+    assert known_im3["pin_high_dbm"] == pytest.approx(-15.0, abs=1e-6)
+    assert known_im3["im3_slope_i_upper"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_iip3_of_a_cubic_is_the_textbook_intercept(tmp_path):
+    # y = a1 x + a3 x^3 on a two-tone x as large as each pin tone; the intercept lies at +5 dBm
+    a1 = 4.0
+    a3 = -a1 / (0.75 * leg(5.0) ** 2)
+    time = TWOTONE_TIME
+    level = np.where(time > TWOTONE_STEP, leg(-15.0), leg(-25.0))
+    first, second = twotone_bench.RF_FREQUENCIES
+    rf = level * (np.cos(2 * np.pi * first * time) + np.cos(2 * np.pi * second * time))
+    outputs = {}
+    for path, (_, _, shift) in IF_PATHS.items():
+        x = level * (np.cos(2 * np.pi * 500e3 * time - shift) + np.cos(2 * np.pi * 700e3 * time - shift))
+        outputs[path] = a1 * x + a3 * x**3
+    write(tmp_path / "twotone.txt", time, record_columns(rf, outputs))
+
+    textbook = 10 * math.log10((4 / 3) * abs(a1 / a3) / 200 / 1e-3)
+    assert textbook == pytest.approx(5.0, abs=1e-9)
+    assert figures(run("twotone.py", tmp_path))["iip3_dbm"] == pytest.approx(textbook, abs=0.1)
+
+
+@pytest.mark.parametrize("slope, accepted", [(1.9, False), (2.1, True), (3.9, True), (4.1, False)])
+def test_twotone_refuses_a_slope_far_from_three(tmp_path, slope, accepted):
+    done = twotone_record(tmp_path, slope=slope)
+    if accepted:
+        result = figures(done)
+        assert result["im3_slope_q_lower"] == pytest.approx(slope, abs=1e-6)
+        assert result["iip3_dbm"] == pytest.approx(iip3_by_hand(-25.0, 0.1, 1e-4), abs=0.1)
+    else:
+        refused(done, "iip3_dbm")
+        assert "rises" in done.stderr
+
+
+@pytest.mark.parametrize("path", ["i", "q"])
+@pytest.mark.parametrize("product", ["lower", "upper"])
+def test_iip3_dbm_is_the_worst_product(tmp_path, path, product):
+    worst = {"lower": (3e-4, 1e-4), "upper": (1e-4, 3e-4)}[product]
+    result = figures(twotone_record(tmp_path, products={path: worst}))
+    assert result["iip3_dbm"] == pytest.approx(iip3_by_hand(-25.0, 0.1, 3e-4), abs=0.1)
+    assert result["iip3_dbm"] == result[f"iip3_{path}_{product}_dbm"]
+
+
+@pytest.mark.parametrize("floor, accepted", [(5e-6, True), (2e-5, False)])
+def test_twotone_refuses_a_product_near_the_numerical_floor(tmp_path, floor, accepted):
+    done = twotone_record(tmp_path, floor=floor)
+    if accepted:
+        assert figures(done)["iip3_dbm"] == pytest.approx(iip3_by_hand(-25.0, 0.1, 1e-4), abs=0.1)
+    else:
+        refused(done, "iip3_dbm")
+        assert "numerical floor" in done.stderr
+
+
+@pytest.mark.parametrize("tones_db, accepted", [(0.4, True), (-0.4, True), (0.6, False), (-0.6, False)])
+def test_twotone_refuses_unequal_rf_tones(tmp_path, tones_db, accepted):
+    done = twotone_record(tmp_path, tones_db=tones_db)
+    if accepted:
+        assert figures(done)["pin_low_dbm"] == pytest.approx(-25.0 + tones_db / 2, abs=1e-6)
+    else:
+        refused(done, "iip3_dbm")
+        assert "two RF tones" in done.stderr
+
+
+def test_twotone_refuses_a_short_record(tmp_path):
+    done = twotone_record(tmp_path, stop=20.7e-6)
+    refused(done, "iip3_dbm")
+    assert "not inside the data" in done.stderr
+
+
+def test_twotone_refuses_a_missing_file(tmp_path):
+    refused(run("twotone.py", tmp_path), "iip3_dbm")
+
+
+def test_twotone_refuses_a_garbled_file(tmp_path):
+    twotone_record(tmp_path)
+    garble(tmp_path / "twotone.txt", 30000)
+    refused(run("twotone.py", tmp_path), "iip3_dbm")
+
+
+# iip2.py
+iip2_bench = bench("iip2")
+IIP2_TIME = np.linspace(0.95e-6, 3.0e-6, 10251)
+IIP2_FLOOR_DBC = iip2_bench.FLOOR_DBC_SEEN["tt"] + iip2_bench.FLOOR_MARGIN_DB
+
+
+def iip2_record(folder, i_dbc=-60.0, q_dbc=-60.0, corner="tt", pin_dbm=-15.0, fundamental=0.1):
+    """Writes iip2.txt with each path's IM2 at 2 MHz this far under its fundamentals."""
+    time = IIP2_TIME
+    wave = lambda frequency, shift=0.0: np.cos(2 * np.pi * frequency * time - shift)
+    first, second = iip2_bench.RF_FREQUENCIES
+    rf = leg(pin_dbm) * (wave(first) + wave(second))
+    outputs = {}
+    for path, dbc in {"i": i_dbc, "q": q_dbc}.items():
+        shift = IF_PATHS[path][2]
+        outputs[path] = (fundamental * (wave(500e3, shift) + wave(2.5e6, shift))
+                         + fundamental * 10 ** (dbc / 20) * wave(2e6))
+    write(folder / "iip2.txt", time, record_columns(rf, outputs))
+    return run("iip2.py", folder, corner)
+
+
+def test_iip2_of_a_known_im2(tmp_path):
+    result = figures(iip2_record(tmp_path, i_dbc=-60.0, q_dbc=-55.0))
+    assert result["iip2_i_dbm"] == pytest.approx(-15.0 + 60.0, abs=0.1)
+    assert result["iip2_q_dbm"] == pytest.approx(-15.0 + 55.0, abs=0.1)
+    assert result["pin_dbm"] == pytest.approx(-15.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("path", ["i", "q"])
+def test_iip2_dbm_is_the_lower_path(tmp_path, path):
+    result = figures(iip2_record(tmp_path, **{"i_dbc": -60.0, "q_dbc": -60.0, f"{path}_dbc": -50.0}))
+    assert result["iip2_dbm"] == pytest.approx(-15.0 + 50.0, abs=0.1)
+    assert result["iip2_dbm"] == result[f"iip2_{path}_dbm"]
+
+
+def test_iip2_refuses_both_products_under_the_floor(tmp_path):
+    done = iip2_record(tmp_path, i_dbc=IIP2_FLOOR_DBC - 5, q_dbc=IIP2_FLOOR_DBC - 5)
+    refused(done, "iip2_dbm")
+    assert "numerical floor" in done.stderr
+
+
+# a measured product stands over the floor, so its IIP2 lies under the other path's bound, at most on it
+@pytest.mark.parametrize("q_dbc", [-60.0, IIP2_FLOOR_DBC + 0.5])
+def test_iip2_takes_the_measured_path_when_the_other_is_under_the_floor(tmp_path, q_dbc):
+    result = figures(iip2_record(tmp_path, i_dbc=IIP2_FLOOR_DBC - 5, q_dbc=q_dbc))
+    assert result["iip2_dbm"] == pytest.approx(-15.0 - q_dbc, abs=0.1)
+    assert result["iip2_dbm"] == result["iip2_q_dbm"]
+    assert "iip2_i_dbm" not in result
+
+
+@pytest.mark.parametrize("margin_db, accepted", [(0.5, True), (-0.5, False)])
+def test_iip2_takes_a_product_only_over_the_floor(tmp_path, margin_db, accepted):
+    dbc = IIP2_FLOOR_DBC + margin_db
+    done = iip2_record(tmp_path, i_dbc=dbc, q_dbc=dbc)
+    if accepted:
+        assert figures(done)["iip2_dbm"] == pytest.approx(-15.0 - dbc, abs=0.1)
+    else:
+        refused(done, "iip2_dbm")
+
+
+@pytest.mark.parametrize("corner", ["nokit_corner", ""])
+def test_iip2_refuses_a_corner_without_a_known_floor(tmp_path, corner):
+    done = iip2_record(tmp_path, corner=corner)
+    refused(done, "iip2_dbm")
+    assert f"no numerical floor is known for corner {corner!r}" in done.stderr
+
+
+def test_iip2_refuses_a_missing_file(tmp_path):
+    refused(run("iip2.py", tmp_path, "tt"), "iip2_dbm")
+
+
+def test_iip2_refuses_a_garbled_file(tmp_path):
+    iip2_record(tmp_path)
+    garble(tmp_path / "iip2.txt", 5000)
+    refused(run("iip2.py", tmp_path, "tt"), "iip2_dbm")
+
+
+# compression.py
+compression_bench = bench("compression")
+COMPRESSION_TIME = np.linspace(0.45e-6, 4.91e-6, 22301)
+LEVELS_DBM = (-30.0, -10.0, -6.0, -4.0, -2.0, 0.0, 2.0)
+
+# the early gain falls 1 dB at -4/3 dBm, a third of the way from -2 to 0 dBm, the late one at 1.5 dBm
+EARLY_DB = (12.0, 12.0, 11.9, 11.7, 11.3, 10.4, 9.5)
+LATE_DB = (12.0, 12.0, 11.95, 11.8, 11.6, 11.3, 10.9)
+FLAT_DB = (12.0, 12.0, 11.9, 11.8, 11.6, 11.4, 11.2)
+
+
+def compression_record(folder, i_db=EARLY_DB, q_db=LATE_DB, levels_dbm=LEVELS_DBM):
+    """Writes compression.txt, each level from the middle of the settling before its window."""
+    time = COMPRESSION_TIME
+    windows = compression_bench.windows()
+    steps = [(stop + start) / 2 for (_, stop), (start, _) in zip(windows, windows[1:])]
+    step = np.searchsorted(steps, time)
+    pins = np.array([leg(level) for level in levels_dbm])[step]
+    columns = {"v(rfp)": pins / 2 * np.cos(2 * np.pi * 917e6 * time),
+               "v(rfn)": -pins / 2 * np.cos(2 * np.pi * 917e6 * time)}
+    for (name_p, name_n, shift), gains_db in ((IF_PATHS["i"], i_db), (IF_PATHS["q"], q_db)):
+        output = pins * 10 ** (np.array(gains_db)[step] / 20) * np.cos(2 * np.pi * 2e6 * time - shift)
+        columns[name_p] = 0.7 + output / 2
+        columns[name_n] = 0.7 - output / 2
+    write(folder / "compression.txt", time, columns)
+    return run("compression.py", folder)
+
+
+@pytest.mark.parametrize("i_db, q_db", [(EARLY_DB, LATE_DB), (LATE_DB, EARLY_DB)], ids=["i_first", "q_first"])
+def test_p1db_is_the_path_that_compresses_first(tmp_path, i_db, q_db):
+    result = figures(compression_record(tmp_path, i_db=i_db, q_db=q_db))
+    early, late = ("i", "q") if i_db == EARLY_DB else ("q", "i")
+    assert result[f"p1db_{early}_dbm"] == pytest.approx(-4 / 3, abs=0.05)
+    assert result[f"p1db_{late}_dbm"] == pytest.approx(1.5, abs=0.05)
+    assert result["p1db_dbm"] == result[f"p1db_{early}_dbm"]
+    assert result["cg_first_db"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_compression_refuses_a_gain_that_never_falls_a_db(tmp_path):
+    done = compression_record(tmp_path, q_db=FLAT_DB)
+    refused(done, "p1db_dbm")
+    assert "falls_by" in done.stderr
+
+
+@pytest.mark.parametrize("offset_db, accepted", [(0.4, True), (-0.4, True), (0.6, False), (-0.6, False)])
+def test_compression_refuses_a_level_off_the_deck(tmp_path, offset_db, accepted):
+    levels = list(LEVELS_DBM)
+    levels[3] += offset_db
+    done = compression_record(tmp_path, levels_dbm=levels)
+    if accepted:
+        figures(done)
+    else:
+        refused(done, "p1db_dbm")
+        assert "not the deck's -4 dBm" in done.stderr
+
+
+def test_compression_refuses_a_missing_file(tmp_path):
+    refused(run("compression.py", tmp_path), "p1db_dbm")
+
+
+def test_compression_refuses_a_garbled_file(tmp_path):
+    compression_record(tmp_path)
+    garble(tmp_path / "compression.txt", 12000)
+    refused(run("compression.py", tmp_path), "p1db_dbm")
+
+
+# decks against their scripts
+SUFFIXES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+SOURCE = re.compile(r"^(VRF[PN]\d)\s+\S+\s+\S+\s+sin\(0\s+\{(.+?)\}\s+\{(\w+)\}\s+(\S+)\s+0\s+(\S+)\)\s*$",
+                    re.MULTILINE)
+
+
+def spice_number(text):
+    number = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[kmunp])?", text.lower())
+    assert number, text
+    return float(number[1]) * SUFFIXES.get(number[2], 1.0)
+
+
+def read_deck(name):
+    """The numeric parameters, the RF sources as (amplitude, frequency name, delay, phase) and the tran's start
+    and stop of a bench deck. A delay tstep(k) is the compression deck's step k."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    parameters = {key: spice_number(value)
+                  for line in re.findall(r"^\.param (.*)$", text, re.MULTILINE)
+                  for key, value in re.findall(r"(\w+)=([\w.+-]+)(?:\s|$)", line)}
+
+    def delay(text):
+        step = re.fullmatch(r"\{tstep\((\d+)\)\}", text)
+        if step:
+            assert ".param tstep(k)={1u + k*596.5/frf}" in (ROOT / "benches" / f"{name}.sp").read_text()
+            return 1e-6 + int(step[1]) * 596.5 / parameters["frf"]
+        return spice_number(text)
+
+    sources = {match[1]: (match[2], match[3], delay(match[4]), float(match[5]))
+               for match in SOURCE.finditer(text)}
+    tran = re.search(r"^tran\s+\S+\s+(\S+)\s+(\S+)", text, re.MULTILINE)
+    return parameters, sources, (spice_number(tran[2]), spice_number(tran[1]))
+
+
+def turn(degrees):
+    return (degrees + 180) % 360 - 180
+
+
+def test_compression_deck_steps_in_phase_between_the_windows():
+    parameters, sources, _ = read_deck("compression")
+    frequency = parameters["frf"]
+    assert frequency == compression_bench.RF_FREQUENCY
+    windows = compression_bench.windows()
+    for k in range(1, len(windows)):
+        _, _, delay, phase = sources[f"VRFP{k}"]
+        assert windows[k - 1][1] <= delay + 1e-15
+        assert delay + compression_bench.SETTLE == pytest.approx(windows[k][0], abs=1e-15)
+        assert turn(phase - 360 * frequency * delay) == pytest.approx(0, abs=0.01)
+
+        # a whole or half period, where the source's held value is zero
+        assert turn(2 * phase) == pytest.approx(0, abs=1e-6)
+        _, _, delay_n, phase_n = sources[f"VRFN{k}"]
+        assert delay_n == delay
+        assert turn(phase_n - phase - 180) == pytest.approx(0, abs=0.01)
+
+
+def test_compression_deck_steps_through_the_scripts_levels():
+    _, sources, _ = read_deck("compression")
+    levels = []
+    for k in range(len(compression_bench.LEVELS_DBM)):
+        amplitude = sources[f"VRFP{k}"][0]
+        assert sources[f"VRFN{k}"][0] == amplitude
+        named = [float(level) for level in re.findall(r"vleg\(([-+\d.]+)\)", amplitude)]
+        assert named[1:] == levels[-1:]
+        levels.append(named[0])
+    assert tuple(levels) == compression_bench.LEVELS_DBM
+
+
+def test_twotone_deck_steps_in_phase_after_the_low_window():
+    parameters, sources, _ = read_deck("twotone")
+    step = twotone_bench.WINDOWS["low"][1]
+    assert (parameters["f1"], parameters["f2"]) == twotone_bench.RF_FREQUENCIES
+    for k, name in ((3, "f1"), (4, "f2")):
+        _, frequency_name, delay, phase = sources[f"VRFP{k}"]
+        assert frequency_name == name
+        assert delay == pytest.approx(step, abs=1e-15)
+        assert turn(phase - 360 * parameters[name] * delay) == pytest.approx(0, abs=0.01)
+        assert sources[f"VRFN{k}"][1:3] == (name, delay)
+        assert turn(sources[f"VRFN{k}"][3] - phase - 180) == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("name, first, last", [
+    ("twotone", twotone_bench.WINDOWS["low"][0], twotone_bench.WINDOWS["high"][1]),
+    ("iip2", iip2_bench.START, iip2_bench.STOP),
+    ("compression", compression_bench.windows()[0][0], compression_bench.windows()[-1][1]),
+])
+def test_deck_records_every_window(name, first, last):
+    start, stop = read_deck(name)[2]
+    assert last - 1e-15 <= stop < last + 10e-9
+    assert start <= first
+
+
+# the rf network alone
+@pytest.mark.parametrize("name", ["iip2", "twotone", "compression"])
+def test_rf_sources_put_no_offset_across_the_pins(tmp_path, name):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    stop = read_deck(name)[2][1]
+    network = [line for line in text.splitlines() if re.match(r"\.param |VRF|RS[PN] |RTRF ", line)]
+    (tmp_path / "pins.cir").write_text("\n".join([f"rf sources of {name}.sp", *network, ".control",
+                                                  "set wr_singlescale", "set wr_vecnames",
+                                                  f"tran 0.1n {stop:g} 0 0.1n", "wrdata pins.txt v(rfp) v(rfn)",
+                                                  ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", "pins.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    # the tones average to well under a millivolt over each microsecond
+    waves = measure.read(tmp_path / "pins.txt")
+    for start in np.arange(0, stop - 1e-6, 1e-6):
+        offset = measure.mean(waves.time, waves["v(rfp)"] - waves["v(rfn)"], start, start + 1e-6)
+        assert abs(offset) < 1e-3, f"{offset * 1e3:.1f} mV across the pins from {start * 1e6:g} us"

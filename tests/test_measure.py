@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from henquad.measure import (MeasureError, db10, db20, emit, highest, last_outside, lowest, maximum, mean, minimum,
-                             moving_mean, periods, ratio_of_means, read, tone)
+from henquad.measure import (MeasureError, db10, db20, dbm, emit, falls_by, hann_tone, highest, intercept_dbm,
+                             last_outside, lowest, maximum, mean, minimum, moving_mean, periods, ratio_of_means, read,
+                             slope, tone)
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 PERIOD = 2e-6
@@ -48,6 +49,120 @@ def test_tone_refuses_a_window_past_the_data():
     for start in (-1e-15, PERIOD + 1e-15):
         with pytest.raises(MeasureError, match="tone: window .* not inside the data"):
             tone(time, signal, 500e3, start, start + PERIOD)
+
+
+# hann taper
+HANN_START, HANN_STOP = 0.5e-6, 2.5e-6
+HANN_TIME = np.linspace(0, 3e-6, 3001)
+
+
+def cosine(amplitude, frequency, degrees):
+    return amplitude * np.cos(2 * np.pi * frequency * HANN_TIME + np.radians(degrees))
+
+
+def test_hann_tone_finds_amplitude_and_phase():
+    phasor = hann_tone(HANN_TIME, 0.01 + cosine(0.3, 2e6, 40), 2e6, HANN_START, HANN_STOP)
+    assert phasor == pytest.approx(0.3 * np.exp(1j * np.radians(40)), rel=1e-9)
+
+
+def test_hann_tone_takes_minus_half_of_the_next_bin():
+    # the taper's cosine is timed from the window's start, which turns the neighbour by its offset there
+    for frequency in (1.5e6, 2.5e6):
+        neighbour = 0.2 * np.exp(1j * np.radians(-70))
+        turn = np.exp(2j * np.pi * (frequency - 2e6) * HANN_START)
+        added = hann_tone(HANN_TIME, cosine(0.2, frequency, -70), 2e6, HANN_START, HANN_STOP)
+        assert added == pytest.approx(-neighbour / 2 * turn, rel=1e-9)
+
+
+def test_hann_tone_takes_nothing_from_two_bins_away():
+    for frequency in (1e6, 3e6):
+        assert abs(hann_tone(HANN_TIME, cosine(0.2, frequency, 25), 2e6, HANN_START, HANN_STOP)) < 0.2e-9
+
+
+# a ramp leaks 1 / bin into a bare window and 1 / (bin (bin^2 - 1)) under the taper
+@pytest.mark.parametrize("k", [3, 9])
+def test_hann_tone_holds_back_a_drift(k):
+    frequency = k / (HANN_STOP - HANN_START)
+    drift = 1e5 * HANN_TIME
+    bare = abs(tone(HANN_TIME, drift, frequency, HANN_START, HANN_STOP))
+    tapered = abs(hann_tone(HANN_TIME, drift, frequency, HANN_START, HANN_STOP))
+    assert bare / tapered == pytest.approx(k**2 - 1, rel=1e-4)
+
+
+def test_hann_tone_refuses_a_window_that_is_not_whole_periods():
+    with pytest.raises(MeasureError, match="periods: window"):
+        hann_tone(HANN_TIME, cosine(0.3, 2e6, 0), 2e6, HANN_START, HANN_STOP - 0.1e-6)
+
+
+# powers, slopes and intercepts
+def test_dbm_of_a_tone_across_the_termination():
+    assert dbm(0.1) == pytest.approx(-13.0103, abs=1e-4)
+    assert dbm(0.1, 50.0) == pytest.approx(-10.0000, abs=1e-4)
+
+
+@pytest.mark.parametrize("amplitude, resistance", [(0.0, 100.0), (-0.1, 100.0), (math.nan, 100.0), (0.1, 0.0),
+                                                   (0.1, -100.0)])
+def test_dbm_refuses_what_has_no_power(amplitude, resistance):
+    with pytest.raises(MeasureError, match="dbm:"):
+        dbm(amplitude, resistance)
+
+
+def test_intercepts_of_the_second_and_third_order():
+    # the product stands 60 dB under the fundamental at -25 dBm a tone
+    assert intercept_dbm(-25.0, 0.1, 1e-4, 3) == pytest.approx(5.0, abs=1e-9)
+    assert intercept_dbm(-25.0, 0.1, 1e-4, 2) == pytest.approx(35.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("input_dbm, product, order", [(-25.0, 1e-4, 1), (-25.0, 1e-4, 4), (-25.0, 0.0, 3),
+                                                       (math.nan, 1e-4, 3)])
+def test_intercept_dbm_refuses(input_dbm, product, order):
+    with pytest.raises(MeasureError, match="intercept_dbm|db20"):
+        intercept_dbm(input_dbm, 0.1, product, order)
+
+
+def test_slope_of_a_third_order_product():
+    assert slope(-25.0, -15.0, 1e-4, 10 ** (30 / 20) * 1e-4) == pytest.approx(3.0, abs=1e-9)
+    assert slope(-25.0, -24.0, 1e-4, 2e-4) == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("input_low, input_high", [(-25.0, -25.0), (-15.0, -25.0), (-25.0, -24.1),
+                                                   (math.nan, -15.0)])
+def test_slope_refuses_inputs_that_do_not_rise_a_db(input_low, input_high):
+    with pytest.raises(MeasureError, match="slope:"):
+        slope(input_low, input_high, 1e-4, 1e-3)
+
+
+# falls_by
+def test_falls_by_interpolates_between_levels():
+    # 11.0 dB lies a third of the way from 11.3 dB at -2 dBm to 10.4 dB at 0 dBm
+    levels = [-30.0, -10.0, -6.0, -4.0, -2.0, 0.0]
+    assert falls_by(levels, [12.0, 12.0, 11.9, 11.7, 11.3, 10.4], 1.0) == pytest.approx(-4 / 3, abs=1e-9)
+    assert falls_by(levels, [12.0, 12.0, 11.9, 11.7, 11.0, 10.4], 1.0) == pytest.approx(-2.0, abs=1e-9)
+
+
+def test_falls_by_in_the_first_step():
+    assert falls_by([-10.0, 0.0, 2.0], [12.0, 10.0, 9.0], 1.0) == pytest.approx(-5.0, abs=1e-9)
+
+
+def test_falls_by_counts_from_the_first_level_through_expansion():
+    # from the peak of 12.6 dB the gain would fall 1 dB at -6 dBm
+    assert falls_by([-30.0, -10.0, -6.0, -4.0], [12.0, 12.6, 11.6, 10.6], 1.0) == pytest.approx(-4.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, gains, drop, message", [
+    ([-30.0, -10.0, -6.0], [12.0, 11.5, 11.1], 1.0, "falls at most 0.900 dB"),
+    ([-30.0, -10.0, -10.0], [12.0, 11.5, 10.0], 1.0, "do not rise"),
+    ([-30.0, -6.0, -10.0], [12.0, 11.5, 10.0], 1.0, "do not rise"),
+    ([-30.0, -10.0, -6.0], [12.0, 11.5], 1.0, "equal lists"),
+    ([-30.0], [12.0], 1.0, "equal lists"),
+    ([-30.0, math.nan, -6.0], [12.0, 11.5, 10.0], 1.0, "not finite"),
+    ([-30.0, -10.0, -6.0], [12.0, math.nan, 10.0], 1.0, "not finite"),
+    ([-30.0, -10.0, -6.0], [12.0, 11.5, 10.0], 0.0, "not positive"),
+    ([-30.0, -10.0, -6.0], [12.0, 11.5, 10.0], -1.0, "not positive"),
+])
+def test_falls_by_refuses(levels, gains, drop, message):
+    with pytest.raises(MeasureError, match=f"falls_by: .*{message}"):
+        falls_by(levels, gains, drop)
 
 
 # window limits
@@ -184,6 +299,36 @@ wrdata out.txt v(out)
     phasor = tone(waves.time, waves["v(out)"], 500e3, 4e-6 - PERIOD, 4e-6)
     assert abs(phasor) == pytest.approx(magnitude, rel=1e-3)
     assert (math.degrees(np.angle(phasor)) + 90 - phase + 180) % 360 - 180 == pytest.approx(0, abs=0.01)
+
+
+def test_hann_tone_power_agrees_with_ngspice_fourier(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    (tmp_path / "fourier.cir").write_text("""fourier of an rc low pass over 8 us
+v1 in mid dc 0 sin(0 0.1 500k 0 0 30)
+v2 mid 0 dc 0 sin(0 0.02 1meg 0 0 0)
+r1 in out 1k
+c1 out 0 100p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10n 8u 0 10n
+fourier 500k v(out)
+wrdata out.txt v(out)
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "fourier.cir"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    table = done.stdout.split("Fourier analysis for v(out):")[1]
+    fundamental = re.search(r"^\s*1\s+500000\s+(\S+)", table, re.MULTILINE)
+    assert fundamental, done.stdout
+
+    # a 4 us window puts 500 kHz in bin 2 and 1 MHz in bin 4, out of each other's reach under the taper
+    waves = read(tmp_path / "out.txt")
+    phasor = hann_tone(waves.time, waves["v(out)"], 500e3, 4e-6, 8e-6)
+    assert dbm(abs(phasor)) == pytest.approx(dbm(float(fundamental[1])), abs=0.01)
 
 
 # printed figures

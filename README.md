@@ -44,4 +44,4 @@ No package had to be replaced. The hand analysis drives ngspice through spicelib
 | signoff/ | the configurations (qmix.toml for CI, qmix_crossings.toml for the seven crossings, both including qmix_design.toml), the locked limits copies and the pending list |
 | doc/ | the design review table, the hand analysis (analysis.rst, written by `make analysis`) and the schematic results before layout (prelayout.rst) |
 | studies/ | short ngspice studies behind the design review, run outside CI |
-| tests/ | pytest tests |
+| tests/ | pytest tests, their input cases (tests/cases) and the patches that plant faults for signoff (tests/faults) |
