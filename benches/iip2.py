@@ -21,7 +21,7 @@ TONES_WITHIN_DB = 0.5
 # fundamental at 2.5 MHz into the next bin. Nominal runs of this deck at each CI corner put it this
 # far under the fundamental (doc/prelayout.rst, the iip2 bench); the settling is slowest at ss_cold.
 # A product is taken as measured only FLOOR_MARGIN_DB above its corner's floor.
-FLOOR_DBC_SEEN = {"tt": -96.0, "ss_cold": -72.9, "ff_hot": -115.3}
+FLOOR_DBC_SEEN = {"tt": -96.0, "ss_cold": -72.9, "ff_hot": -115.2}
 FLOOR_MARGIN_DB = 10.0
 
 
@@ -34,15 +34,8 @@ def main(folder):
     def tone(name_p, name_n, frequency):
         return abs(measure.tone(time, waves[name_p] - waves[name_n], frequency, START, STOP))
 
-    pins = [tone("v(rfp)", "v(rfn)", frequency) for frequency in RF_FREQUENCIES]
-    for frequency, amplitude in zip(RF_FREQUENCIES, pins):
-        if amplitude < RF_FLOOR:
-            raise measure.MeasureError(f"the RF tone at {frequency / 1e6:g} MHz at the pins is {amplitude:.3g} V,"
-                                       f" below {RF_FLOOR:g} V")
-    if abs(measure.db20(pins[0] / pins[1])) > TONES_WITHIN_DB:
-        raise measure.MeasureError(f"the two RF tones at the pins differ by {measure.db20(pins[0] / pins[1]):.2f} dB,"
-                                   f" more than {TONES_WITHIN_DB} dB")
-    input_dbm = (measure.dbm(pins[0]) + measure.dbm(pins[1])) / 2
+    pins = {frequency: tone("v(rfp)", "v(rfn)", frequency) for frequency in RF_FREQUENCIES}
+    input_dbm = measure.two_tone_dbm(pins, RF_FLOOR, TONES_WITHIN_DB)
 
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in FLOOR_DBC_SEEN:

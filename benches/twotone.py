@@ -38,15 +38,8 @@ def window_tones(time, waves, start, stop):
     def tone(name_p, name_n, frequency):
         return abs(measure.hann_tone(time, waves[name_p] - waves[name_n], frequency, start, stop))
 
-    pins = [tone("v(rfp)", "v(rfn)", frequency) for frequency in RF_FREQUENCIES]
-    for frequency, amplitude in zip(RF_FREQUENCIES, pins):
-        if amplitude < RF_FLOOR:
-            raise measure.MeasureError(f"the RF tone at {frequency / 1e6:g} MHz at the pins is {amplitude:.3g} V"
-                                       f" from {start * 1e6:g} us, below {RF_FLOOR:g} V")
-    if abs(measure.db20(pins[0] / pins[1])) > TONES_WITHIN_DB:
-        raise measure.MeasureError(f"the two RF tones at the pins differ by {measure.db20(pins[0] / pins[1]):.2f} dB"
-                                   f" from {start * 1e6:g} us, more than {TONES_WITHIN_DB} dB")
-    input_dbm = (measure.dbm(pins[0]) + measure.dbm(pins[1])) / 2
+    pins = {frequency: tone("v(rfp)", "v(rfn)", frequency) for frequency in RF_FREQUENCIES}
+    input_dbm = measure.two_tone_dbm(pins, RF_FLOOR, TONES_WITHIN_DB)
 
     outputs = {}
     for path, (name_p, name_n) in {"i": ("v(ifip)", "v(ifin)"), "q": ("v(ifqp)", "v(ifqn)")}.items():

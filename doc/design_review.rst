@@ -108,7 +108,13 @@ Findings on the plan
      - the MGTR table of doc/analysis.rst (``make analysis``): g3 of M1 is negative at every CI
        corner, over the drain's LO swing, from 39 A/m, M1 runs at 39.5 A/m, and M1 alone gives
        14.1 dBm or more at the CI corners, so the fault is expected to be listed with its figure.
-       M3 over-cancels at ss_cold and ff_cold_high. The fault mgtr_aux_removed is not built yet.
+       M3 over-cancels at ss_cold and ff_cold_high. Bench twotone
+       (``signoff sim signoff/qmix.toml twotone --schematic``) gives 14.61, 16.37 and 13.25 dBm at
+       tt, ss_cold and ff_hot, and on a copy with tests/faults/mgtr_aux_removed.patch applied 12.64,
+       13.23 and 11.97 dBm, so M1 alone meets +2 dBm and the +8 dBm stretch row at every CI corner
+       (doc/prelayout.rst, third-order intercept). signoff lets only a check catch a fault, not a
+       goal, so the fault is entered for ``--release`` only and stays on signoff/pending with both
+       sets of figures.
    * - 8
      - The wake measure passes a mixer that never wakes, and the injector is armed in power-down.
      - serious

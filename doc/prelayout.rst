@@ -344,6 +344,152 @@ takes the kit's 10 % area sigma for every npn13G2 instance and the 0.50 % load s
 Monte Carlo agrees with the model that sized the quads. The phase spread, which the budget could
 not predict, is small because the LO drive is common to both quads.
 
+Third-order intercept
+^^^^^^^^^^^^^^^^^^^^^
+
+``signoff sim signoff/qmix.toml twotone --schematic`` runs benches/twotone.sp, two equal tones at
+915.5 and 915.7 MHz from the 100 ohm differential source into the 100 ohm termination, with the
+conversion bench's LO and IF load. The IF tones fall at 500 and 700 kHz and the IM3 products at
+300 and 900 kHz, so every tone is a whole number of periods in 10 us. The record holds the first
+level, −25 dBm a tone, from 0.5 to 10.5 us, then a second pair of sources in each leg raises both
+tones by 10 dB in phase with them, and the second window runs from 10.8 to 20.8 us. The post script
+refers the IIP3 to the first level, Pin + (Pfund − Pim3)/2 with the pin power measured at the
+pins, and takes the IM3 slope between the levels.
+
+Every tone is taken under a Hann taper. In the record of a first version of the deck at tt, a plain
+window over the first level carried a floor of −77 dBc in every bin, the bias still settling through
+it, which stood within 4 dB of the IM3 products. Under the taper the same record gave −118 to
+−141 dBc in the bins that carry no product of fifth order or lower. The numerical floor of each run is the largest of the bins at 2.4, 3.6 and 4.8 MHz,
+even-order bins whose neighbours hold only products of fifth order or more, and a product must
+stand 20 dB above it.
+
+=======  ==============  ==============  ==============  ==============  ====================  =======
+corner   I, 300 kHz      I, 900 kHz      Q, 300 kHz      Q, 900 kHz      IM3 slope (dB/dB)     iip3_dbm
+=======  ==============  ==============  ==============  ==============  ====================  =======
+tt       14.62           14.70           14.61           14.70           3.018 to 3.020        14.61
+ss_cold  16.61           16.97           16.37           16.98           2.959 to 3.014        16.37
+ff_hot   13.25           13.26           13.25           13.26           2.996 to 2.997        13.25
+=======  ==============  ==============  ==============  ==============  ====================  =======
+
+The IIP3 columns are in dBm. iip3 (+2 dBm) is met with 11.2 dB to spare at ff_hot and the stretch
+row iip3_stretch (+8 dBm) with 5.2 dB. The slope lies within 0.05 dB/dB of 3 everywhere, so both
+levels are third-order distortion, and the floor lay 36 dB or more under every product, with M3 and
+without it.
+
+A first version of the deck, which stepped the level with behavioural sources, did not find its
+operating point at ss_cold (gmin and source stepping failed in the bias block), while the same deck
+with sin sources did. The compression deck did the same. The bias block's operating point is thus
+fragile, as in the bias accuracy finding of a failed imbalance sample, and the decks use sin
+sources only.
+
+The fault mgtr_aux_removed (tests/faults/mgtr_aux_removed.patch) deletes M3 on both sides of
+qmix_core. The same command on a patched copy gives the figures below, against the analysis of
+doc/analysis.rst, which refers the transconductor alone to the pins.
+
+=======  ========  ===========  =======================  ==========================
+corner   with M3   without M3   transconductor with M3   transconductor, M1 alone
+=======  ========  ===========  =======================  ==========================
+tt       14.61     12.64        37.4                     16.3 (19.5 by eq. (11))
+ss_cold  16.37     13.23        17.5                     19.6
+ff_hot   13.25     11.97        17.0                     14.1
+=======  ========  ===========  =======================  ==========================
+
+All figures are in dBm. Removing M3 costs 2.0, 3.1 and 1.3 dB, and M1 alone still meets both rows,
+so no spec row catches the fault (doc/design_review.rst, finding 7). Eq. (11) of "Analysis and
+Design of a Quadrature Down-Conversion Mixer for UHF RFID Readers" (section 2.2) gives 19.5 dBm for
+M1 alone at tt, 6.9 dB over the bench, and the simulated curves 16.3 dBm, 3.7 dB over it, because
+the switching stage adds its own third-order term. The IM3 of the two stages adds with its sign, so
+their intercepts in milliwatts add as 1/P = 1/Pgm ± 1/Psw, with the sign of the transconductor's
+residual g3 (negative at ss_cold, where M3 over-cancels). Solving this for the switching stage from
+the run with M3 gives 14.63, 13.89 and 15.62 dBm at tt, ss_cold and ff_hot. Combined with M1 alone,
+it predicts 12.38, 12.86 and 11.79 dBm without M3, within 0.27, 0.37 and 0.18 dB of the bench. The
+switching stage, not the transconductor, sets the mixer's IIP3 once M3 is in place.
+
+signoff lets a fault be caught only by a check, not by a goal, and the three twotone runs of the
+fault cost as much as the bench's own, 35 CPU-minutes, which CI cannot hold (Run cost). The fault is
+therefore entered with release = true, so only ``signoff run --release`` tries it, and it stays on
+signoff/pending with both sets of figures.
+
+Second-order intercept
+^^^^^^^^^^^^^^^^^^^^^^
+
+``signoff sim signoff/qmix.toml iip2 --schematic`` runs benches/iip2.sp over the specification's
+eight fixed-seed mismatch samples at tt, with tones of −15 dBm each at 915.5 and 917.5 MHz. The IF
+tones fall at 500 kHz and 2.5 MHz and IM2 at 2 MHz, and the window of 2 us holds whole periods of
+all of them. iip2_dbm is Pin + Pfund − Pim2, the lower of I and Q.
+
+The 2 MHz bin lies next to the 2.5 MHz tone, so a Hann taper would add half of that tone to it, and
+the window is plain. The bias settling through it then leaks the tone into the IM2 bin. With the
+window from 0.5 us, as in the conversion bench, a nominal run at tt read −68 dBc there and the
+samples moved by up to 6.5 dB against a window from 1.5 us, in runs of a 3.5 us record. From 1.0 us they moved by 1.6 dB or less,
+and the window starts there. A nominal run carries no differential IM2, so its 2 MHz bin is the
+numerical floor. ``signoff sim signoff/qmix.toml iip2 --schematic --samples 0`` gives it at each
+CI corner, and every run ends with the error that both products lie under the floor.
+
+=======  =====================================
+corner   nominal 2 MHz bin, higher of I and Q
+=======  =====================================
+tt       −96.0 dBc
+ss_cold  −72.9 dBc
+ff_hot   −115.2 dBc
+=======  =====================================
+
+The post script takes a product as measured only 10 dB above its corner's floor. A path under it
+bounds its own IIP2 from below by more than any measured path can reach, so the lower measured
+path is the figure.
+
+======  ===========  ===========  ========
+sample  iip2_i_dbm   iip2_q_dbm   iip2_dbm
+======  ===========  ===========  ========
+1       66.37        65.44        65.44
+2       49.81        44.81        44.81
+3       53.12        under floor  53.12
+4       54.14        54.82        54.14
+5       57.02        63.15        57.02
+6       56.60        57.94        56.60
+7       56.57        53.59        53.59
+8       68.11        61.69        61.69
+======  ===========  ===========  ========
+
+The stretch row iip2 (45 dBm in every sample) is missed by sample 2 at 44.81 dBm. A stretch row
+gates nothing and may not stand on signoff/pending, so the miss shows only in signoff's note on it,
+which CI prints with the spec check.
+
+The same records give the IIP3 under mismatch from the products at 1.5 and 4.5 MHz, by the same
+arithmetic as the twotone bench at a single level. Without mismatch this deck gives 12.81 dBm at
+tt (against 14.61 dBm for the twotone bench's 200 kHz spacing). The eight samples give 11.69,
+12.21, 12.51, 14.10, 12.63, 10.68, 12.85 and 5.90 dBm, the lowest over I, Q and both products.
+Sample 8 loses 6.9 dB, stays over the +2 dBm of iip3 and falls under the +8 dBm of its stretch
+row. The iip3 row is judged without mismatch, so this is listed as miss:iip3_mismatch. Its cause
+was not traced.
+
+Compression
+^^^^^^^^^^^
+
+``signoff sim signoff/qmix.toml compression --schematic`` runs benches/compression.sp, one tone at
+917 MHz (a 2 MHz IF) stepped through −30, −10, −6, −4, −2, 0 and +2 dBm in one transient. The first
+level is measured from 0.5 to 1.0 us, and every later one over 0.5 us from 0.15 us after its step.
+Each step falls on a whole or half RF period, because a delayed sin source holds its value at the
+delay until then, and there that value is zero. The gain at each level is the IF tone over the RF
+tone at the pins, and p1db_dbm is the pin power at which the lower of I and Q has fallen 1 dB from
+its gain at −30 dBm, on straight lines between levels. The pin power is taken over 458 whole RF
+periods from the start of each window.
+
+=======  ===========  ==========  ==========  ========
+corner   cg_first_db  p1db_i_dbm  p1db_q_dbm  p1db_dbm
+=======  ===========  ==========  ==========  ========
+tt       7.28         −1.29       −1.29       −1.29
+ss_cold  7.49         −2.17       −2.15       −2.17
+ff_hot   6.91         −0.32       −0.32       −0.32
+=======  ===========  ==========  ==========  ========
+
+The stretch row p1db (−5 dBm) is met with 2.8 dB to spare at ss_cold. The gain at −30 dBm agrees
+with the conversion bench's at 500 kHz within 0.04 dB. The gain holds within 0.1 dB up to −6 dBm
+and then falls fast (at tt −0.19 dB at −4 dBm, −0.68 dB at −2 dBm, −1.56 dB at 0 dBm, from a first
+run of the bench with finer levels), so the compression is the IF swing meeting the switches'
+headroom, not the third-order term, which would put P-1dB 9.6 dB under the IIP3, near +5 dBm. The
+two-tone levels of −25 and −15 dBm a tone lie 12 dB or more under P-1dB.
+
 Gilbert reference
 ^^^^^^^^^^^^^^^^^
 
@@ -419,6 +565,30 @@ sample  before  after  sample  before  after  sample  before  after  sample  bef
 The other checks took, in signoff's own count, 116 s and 94 s of DRC (switch_quad), 1 s of LVS
 and 1 s of extraction, and pytest 77 s and 66 s. qmix has no layout yet, so LVS and extraction
 have only switch_quad to do.
+
+The two-tone, IIP2 and compression benches came after these runs. ``.ci/run`` on a clean clone of
+commit 50d1dcb, held to two cores with an empty HOME and nothing else running on those cores, took
+50 min 27 s, of which the spec check took 2,931 s, DRC 88 s and pytest 76 s. Its bench runs, from
+the file times as above:
+
+===========  ========================  ===
+bench        runs                      s
+===========  ========================  ===
+conversion   tt, ss_cold, ff_hot       88, 101, 77
+twotone      tt, ss_cold, ff_hot       636, 834, 633
+compression  tt, ss_cold, ff_hot       181, 257, 187
+iip2         8 samples at tt           90 to 123, 800 in all
+imbalance    tt, ss_cold, ff_hot       39, 51, 39
+imbalance    40 samples at tt          1,596 in all
+wake         tt, ss_cold, ff_hot       85, 107, 87
+powerdown    tt, ss_cold, ff_hot       7 each
+every run                              5,817
+===========  ========================  ===
+
+The spec check now takes 97 CPU-minutes, and CI has about 9 minutes to spare. The twotone bench is
+36 % of it, because its two 10 us windows follow from the 100 kHz tone spacing of the iip3 row. At
+1/20 of the LO period the twotone run at tt took 17 % less time, but the floor bins rose past a
+tenth of the IM3 products and the post script refused the run, so the bench keeps 1/24.
 
 Cheaper runs
 ^^^^^^^^^^^^
@@ -642,20 +812,8 @@ to the nets and no nodes. That factor is assumed and must be measured when the l
      - runs
      - CPU-minutes
    * - spec check as it stands
-     - measured above
-     - 41
-   * - twotone
-     - three corners, two levels of 2 us settling and a 10 us window. A probe at tt (a copy of the
-       conversion deck with two tones at −15 dBm each, 12 us, not kept) took 427 s at 1/24 of the
-       LO period and gave an IIP3 0.005 dB from that at 1/32, and 0.41 dB off at 1/16.
-     - 45
-   * - iip2
-     - eight samples at tt, 0.3 us settling and a 2 us window
-     - 11
-   * - compression
-     - three corners, seven levels from −30 to 0 dBm at a 2 MHz IF in one record, each 0.3 us of
-       settling and a 1 us window
-     - 17
+     - measured at commit 50d1dcb above, with the twotone, compression and iip2 benches
+     - 97
    * - noise
      - three corners, 0.5 us settling and 10 us of trnoise, with 1.3 times the cost for the added
        noise sources
@@ -667,20 +825,20 @@ to the nets and no nodes. That factor is assumed and must be measured when the l
      - 1 us more at each corner
      - 2
    * - every bench on the extracted netlist
-     - 0.2 times the 151 CPU-minutes above
-     - 30
+     - 0.2 times the 134 CPU-minutes above
+     - 27
    * - faults that simulate, on the extracted netlist
      - npn_half_emitter and switch_half_area (iq_amplitude_corners, three imbalance runs, 2 each),
-       mgtr_aux_removed (iip3, the twotone runs, 45), wake_cap_tenfold and pd_pull_reversed
-       (wake_time and hbt_vce, three wake runs with the edge, 7 each) and startup_ungated
-       (powerdown_current, 0.4), times 1.2
-     - 76
+       wake_cap_tenfold and pd_pull_reversed (wake_time and hbt_vce, three wake runs with the edge,
+       7 each) and startup_ungated (powerdown_current, 0.4), times 1.2. mgtr_aux_removed runs only
+       with ``--release``.
+     - 22
    * - faults in the layout
      - load_short (lvs), guard_ring_deleted (the layout check) and spacing_cut (drc of the core),
        with the copy and build of all nine faults
      - 7
    * - drc, lvs and pex
-     - ten cells. DRC of switch_quad took 94 to 116 s. gm_pair, load_array, lo_caps, if_caps,
+     - ten cells. DRC of switch_quad took 88 to 116 s. gm_pair, load_array, lo_caps, if_caps,
        rf_caps and route_demo are taken at the same, qmix_core, qmix_bias and qmix at 3 minutes
        each, and LVS and extraction at half a minute a cell.
      - 25
@@ -693,33 +851,37 @@ to the nets and no nodes. That factor is assumed and must be measured when the l
      - 3
    * - total
      -
-     - 297
+     - 223
 
-The plan does not fit. 297 CPU-minutes are about 149 minutes on two cores, 89 minutes past the
-60 that CI allows, and the spec check alone on the extracted netlist (181 CPU-minutes) is past the
-120 CPU-minutes that two cores give in an hour. The largest parts are the twotone runs and the
-mgtr_aux_removed fault that repeats them (108 CPU-minutes extracted), the 43 imbalance runs
-(37), the noise bench (31) and the faults on the wake bench (17). doc/analysis.rst expects
-mgtr_aux_removed to stay listed, because M1 alone gives 14.1 dBm or more against the +2 dBm of
-the iip3 row, so its 54 CPU-minutes buy a listed fault. The twotone bench can share one
-settling between its two levels, which saves about 4 CPU-minutes. No other change within the
-bounds of this study was found that saves more than a few percent: a reltol of 2e-3 took 1 to
-2 % fewer iterations (conversion at the three corners, imbalance at tt and ss_cold, all within
-the bounds) and was not taken, because the twotone figures move with the tolerance (the plan gives
-+13.7 dBm at the default reltol and +14.9 dBm at 1e-5, at tt).
+The plan does not fit. 223 CPU-minutes are about 112 minutes on two cores, 52 minutes past the 60
+that CI allows, and the spec check alone on the extracted netlist (161 CPU-minutes) is past the
+120 CPU-minutes that two cores give in an hour. The largest parts are the twotone runs (35
+CPU-minutes, 42 extracted), the 43 imbalance runs (29, 35 extracted) and the noise bench (26, 31
+extracted). The fault mgtr_aux_removed would have added 35 CPU-minutes, 42 extracted, for a fault
+that no row catches, so it runs only with ``--release``. No other change within the bounds of the
+study above was found that saves more than a few percent: a reltol of 2e-3 took 1 to 2 % fewer
+iterations (conversion at the three corners, imbalance at tt and ss_cold, all within the bounds)
+and was not taken, because the twotone figures move with the tolerance (the plan gives +13.7 dBm
+at the default reltol and +14.9 dBm at 1e-5, at tt).
 
 Not run
 -------
 
-* The twotone, iip2, compression, noise and gilbert benches are not built, so their rows stay on
-  signoff/pending.
+* The noise and gilbert benches are not built, so their rows stay on signoff/pending.
+* The fault mgtr_aux_removed ran only as the twotone bench on a patched copy at the three CI
+  corners, outside CI. ``signoff run --release``, the only run that tries it, was not run.
+* The twotone and compression benches ran without mismatch, and iip2 only with it, over the
+  specification's eight samples at tt. IIP3 under mismatch was read only from those eight iip2
+  records, at one level.
+* The twotone step study ran at tt alone: at 1/20 of the LO period the floor bins rose past a tenth
+  of the IM3 products and the run was refused, so the bench keeps 1/24.
 * No run here is of an extracted netlist. conversion reads the switches' device currents
   (@q...[ic]) and bias_op the MOS currents (@n...[ids]), which signoff allows only on the
   schematic, so both must change when the layout lands.
 * The crossings ran only bias_op. The other benches ran at the three CI corners.
 * Power-down entered from operation was not run. The wake bench has one PD edge, the falling one.
-* Mismatch ran as the ten bias_op samples, the forty imbalance samples and the eight wake
-  samples above. No conversion or powerdown run had mismatch.
+* Mismatch ran as the ten bias_op samples, the forty imbalance samples, the eight wake
+  samples and the eight iip2 samples above. No conversion or powerdown run had mismatch.
 * The changes of Run cost were run at the three CI corners, and for the imbalance at the forty
   samples. The crossings ran bias_op alone after the change, and the eight wake samples at
   ss_cold were not repeated on the 3 us record.

@@ -233,6 +233,24 @@ def dbm(amplitude, resistance=TERMINATION):
     return db10(amplitude**2 / (2 * resistance) / 1e-3)
 
 
+def two_tone_dbm(amplitudes, floor, within_db):
+    """Mean power a tone in dBm of the two equal tones at the pins, given as {frequency: amplitude}.
+
+    A tone under floor (V) or tones further apart than within_db say that the drive is broken.
+    """
+    if len(amplitudes) != 2:
+        raise MeasureError(f"two_tone_dbm: {len(amplitudes)} tones, not two")
+    for frequency, amplitude in amplitudes.items():
+        if not amplitude >= floor:
+            raise MeasureError(f"the RF tone at {frequency / 1e6:g} MHz at the pins is {amplitude:.3g} V,"
+                               f" below {floor:g} V")
+    levels = [dbm(amplitude) for amplitude in amplitudes.values()]
+    if max(levels) - min(levels) > within_db:
+        raise MeasureError(f"the two RF tones at the pins differ by {max(levels) - min(levels):.2f} dB,"
+                           f" more than {within_db} dB")
+    return sum(levels) / len(levels)
+
+
 def intercept_dbm(input_dbm, fundamental, product, order):
     """Input power at which a product of the given order, rising order dB a dB, would meet the fundamental.
 

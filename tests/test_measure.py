@@ -9,7 +9,7 @@ import pytest
 
 from henquad.measure import (MeasureError, db10, db20, dbm, emit, falls_by, hann_tone, highest, intercept_dbm,
                              last_outside, lowest, maximum, mean, minimum, moving_mean, periods, ratio_of_means, read,
-                             slope, tone)
+                             slope, tone, two_tone_dbm)
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 PERIOD = 2e-6
@@ -268,44 +268,14 @@ def test_read_refuses_a_garbled_file(case, message):
 
 
 # ngspice fourier
-def test_tone_agrees_with_ngspice_fourier(tmp_path):
+@pytest.fixture(scope="module")
+def fourier_run(tmp_path_factory):
+    """Waveform of an rc low pass over 8 us, with the magnitude and phase of ngspice's fourier at 500 kHz."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (tmp_path / "fourier.cir").write_text("""fourier of an rc low pass
+    folder = tmp_path_factory.mktemp("fourier")
+    (folder / "fourier.cir").write_text("""fourier of an rc low pass
 v1 in mid dc 0 sin(0 1 500k 0 0 30)
 v2 mid 0 dc 0 sin(0 0.2 1meg 0 0 0)
-r1 in out 1k
-c1 out 0 100p
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 10n 4u 0 10n
-fourier 500k v(out)
-wrdata out.txt v(out)
-.endc
-.end
-""")
-    done = subprocess.run(["ngspice", "-b", "fourier.cir"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    table = done.stdout.split("Fourier analysis for v(out):")[1]
-    fundamental = re.search(r"^\s*1\s+500000\s+(\S+)\s+(\S+)", table, re.MULTILINE)
-    assert fundamental, done.stdout
-    magnitude, phase = float(fundamental[1]), float(fundamental[2])
-
-    # fourier takes the last period and gives the phase of a sine from that period's start, a whole number
-    # of periods into the run here, so it leads the phase of the cosine phasor by 90 degrees
-    waves = read(tmp_path / "out.txt")
-    phasor = tone(waves.time, waves["v(out)"], 500e3, 4e-6 - PERIOD, 4e-6)
-    assert abs(phasor) == pytest.approx(magnitude, rel=1e-3)
-    assert (math.degrees(np.angle(phasor)) + 90 - phase + 180) % 360 - 180 == pytest.approx(0, abs=0.01)
-
-
-def test_hann_tone_power_agrees_with_ngspice_fourier(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (tmp_path / "fourier.cir").write_text("""fourier of an rc low pass over 8 us
-v1 in mid dc 0 sin(0 0.1 500k 0 0 30)
-v2 mid 0 dc 0 sin(0 0.02 1meg 0 0 0)
 r1 in out 1k
 c1 out 0 100p
 .control
@@ -318,17 +288,31 @@ wrdata out.txt v(out)
 .endc
 .end
 """)
-    done = subprocess.run(["ngspice", "-b", "fourier.cir"], cwd=tmp_path, capture_output=True, text=True,
+    done = subprocess.run(["ngspice", "-b", "fourier.cir"], cwd=folder, capture_output=True, text=True,
                           timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
     table = done.stdout.split("Fourier analysis for v(out):")[1]
-    fundamental = re.search(r"^\s*1\s+500000\s+(\S+)", table, re.MULTILINE)
+    fundamental = re.search(r"^\s*1\s+500000\s+(\S+)\s+(\S+)", table, re.MULTILINE)
     assert fundamental, done.stdout
+    return read(folder / "out.txt"), float(fundamental[1]), float(fundamental[2])
+
+
+def test_tone_agrees_with_ngspice_fourier(fourier_run):
+    waves, magnitude, phase = fourier_run
+
+    # fourier takes the last period and gives the phase of a sine from that period's start, a whole number
+    # of periods into the run here, so it leads the phase of the cosine phasor by 90 degrees
+    phasor = tone(waves.time, waves["v(out)"], 500e3, 8e-6 - PERIOD, 8e-6)
+    assert abs(phasor) == pytest.approx(magnitude, rel=1e-3)
+    assert (math.degrees(np.angle(phasor)) + 90 - phase + 180) % 360 - 180 == pytest.approx(0, abs=0.01)
+
+
+def test_hann_tone_power_agrees_with_ngspice_fourier(fourier_run):
+    waves, magnitude, _ = fourier_run
 
     # a 4 us window puts 500 kHz in bin 2 and 1 MHz in bin 4, out of each other's reach under the taper
-    waves = read(tmp_path / "out.txt")
     phasor = hann_tone(waves.time, waves["v(out)"], 500e3, 4e-6, 8e-6)
-    assert dbm(abs(phasor)) == pytest.approx(dbm(float(fundamental[1])), abs=0.01)
+    assert dbm(abs(phasor)) == pytest.approx(dbm(magnitude), abs=0.01)
 
 
 # printed figures
@@ -395,3 +379,14 @@ def test_last_outside_refuses_an_empty_band():
     time = np.array([0.0, 1.0])
     with pytest.raises(MeasureError, match="band"):
         last_outside(time, time, 1.0, 1.0, 0.0)
+
+
+def test_two_tone_dbm_is_the_mean_power_a_tone():
+    assert two_tone_dbm({915.5e6: 0.1, 915.7e6: 0.1}, 1e-3, 0.5) == pytest.approx(-13.0103, abs=1e-4)
+
+
+@pytest.mark.parametrize("amplitudes", [{915.5e6: 0.1}, {915.5e6: 0.1, 915.7e6: 0.1, 915.9e6: 0.1},
+                                        {915.5e6: 0.1, 915.7e6: math.nan}, {915.5e6: 0.1, 915.7e6: 0.9e-3}])
+def test_two_tone_dbm_refuses_a_broken_drive(amplitudes):
+    with pytest.raises(MeasureError):
+        two_tone_dbm(amplitudes, 1e-3, 0.5)
