@@ -314,6 +314,19 @@ def highest(named):
     return _pick(named, "highest", max)
 
 
+def matched(named, tolerance):
+    """Spread of positive values, (highest - lowest) / lowest, which may not exceed tolerance."""
+    low_name, low = lowest(named)
+    high_name, high = highest(named)
+    if not low > 0:
+        raise MeasureError(f"matched: {low_name} is {low:.6g}, not positive")
+    spread = (high - low) / low
+    if spread > tolerance:
+        raise MeasureError(f"{high_name} = {high:.6g} lies {100 * spread:.2f} % above {low_name} = {low:.6g},"
+                           f" more than {100 * tolerance:g} %")
+    return spread
+
+
 def emit(name, value):
     if not isinstance(name, str) or not IDENTIFIER.fullmatch(name):
         raise MeasureError(f"emit: {name!r} is not a plain lower-case identifier")

@@ -641,6 +641,61 @@ def test_compression_refuses_a_garbled_file(tmp_path):
     refused(run("compression.py", tmp_path), "p1db_dbm")
 
 
+# gilbert.py
+def gilbert_record(folder, qmix=(0.05, 0.045), gilbert=(0.03, 0.034), idd_ma=(2.24, 2.24), rf=0.02):
+    """Writes gilbert.txt with the (I, Q) differential IF amplitudes and the supply current of each design."""
+    intermediate = np.cos(2 * np.pi * IF_FREQUENCY * TIME)
+    radio = np.cos(2 * np.pi * RF_FREQUENCY * TIME)
+    columns = {}
+    for design, (if_i, if_q), current in (("qmix", qmix, idd_ma[0]), ("gilbert", gilbert, idd_ma[1])):
+        columns.update({f"v({design}_ifip)": 0.6 + if_i / 2 * intermediate,
+                        f"v({design}_ifin)": 0.6 - if_i / 2 * intermediate,
+                        f"v({design}_ifqp)": 0.6 + if_q / 2 * intermediate,
+                        f"v({design}_ifqn)": 0.6 - if_q / 2 * intermediate,
+                        f"v({design}_rfp)": 0.3 + rf / 2 * radio, f"v({design}_rfn)": 0.3 - rf / 2 * radio,
+                        f"i(vdd{design})": np.full_like(TIME, -1e-3 * current)})
+    write(folder / "gilbert.txt", TIME, columns)
+    return run("gilbert.py", folder)
+
+
+# qmix is lower in Q and gilbert_ref in I, so the lower path is picked in both orders
+def test_gilbert_advantage_of_known_amplitudes(tmp_path):
+    result = figures(gilbert_record(tmp_path, qmix=(0.05, 0.045), gilbert=(0.03, 0.034)))
+    assert result["qmix_cg_i_db"] == pytest.approx(20 * math.log10(0.05 / 0.02), abs=0.01)
+    assert result["qmix_cg_q_db"] == pytest.approx(20 * math.log10(0.045 / 0.02), abs=0.01)
+    assert result["gilbert_cg_i_db"] == pytest.approx(20 * math.log10(0.03 / 0.02), abs=0.01)
+    assert result["gilbert_cg_q_db"] == pytest.approx(20 * math.log10(0.034 / 0.02), abs=0.01)
+    assert result["qmix_cg_db"] == result["qmix_cg_q_db"]
+    assert result["gilbert_cg_db"] == result["gilbert_cg_i_db"]
+    assert result["cg_advantage_db"] == pytest.approx(20 * math.log10(0.045 / 0.03), abs=0.01)
+    assert result["qmix_idd_ma"] == pytest.approx(2.24, abs=1e-6)
+    assert result["gilbert_idd_ma"] == pytest.approx(2.24, abs=1e-6)
+
+
+@pytest.mark.parametrize("idd_ma, accepted", [((2.24 * 1.021, 2.24), False), ((2.24, 2.24 * 1.021), False),
+                                              ((2.24 * 1.019, 2.24), True), ((2.24, 2.24 * 1.019), True)],
+                         ids=["qmix_over", "gilbert_over", "qmix_within", "gilbert_within"])
+def test_gilbert_compares_only_at_equal_current(tmp_path, idd_ma, accepted):
+    done = gilbert_record(tmp_path, idd_ma=idd_ma)
+    if accepted:
+        result = figures(done)
+        assert (result["qmix_idd_ma"], result["gilbert_idd_ma"]) == pytest.approx(idd_ma, abs=1e-6)
+    else:
+        refused(done, "cg_advantage_db")
+        assert "qmix_idd_ma" in done.stderr and "gilbert_idd_ma" in done.stderr
+        assert "2.10 %" in done.stderr
+
+
+def test_gilbert_refuses_a_missing_file(tmp_path):
+    refused(run("gilbert.py", tmp_path), "cg_advantage_db")
+
+
+def test_gilbert_refuses_a_garbled_file(tmp_path):
+    gilbert_record(tmp_path)
+    garble(tmp_path / "gilbert.txt", 20000)
+    refused(run("gilbert.py", tmp_path), "cg_advantage_db")
+
+
 # decks against their scripts
 SUFFIXES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 SOURCE = re.compile(r"^(VRF[PN]\d)\s+\S+\s+\S+\s+sin\(0\s+\{(.+?)\}\s+\{(\w+)\}\s+(\S+)\s+0\s+(\S+)\)\s*$",

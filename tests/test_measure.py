@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from henquad.measure import (MeasureError, db10, db20, dbm, emit, falls_by, hann_tone, highest, intercept_dbm,
-                             last_outside, lowest, maximum, mean, minimum, moving_mean, periods, ratio_of_means, read,
-                             slope, tone, two_tone_dbm)
+                             last_outside, lowest, matched, maximum, mean, minimum, moving_mean, periods,
+                             ratio_of_means, read, slope, tone, two_tone_dbm)
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 PERIOD = 2e-6
@@ -235,6 +235,20 @@ def test_lowest_and_highest_refuse_nan_and_nothing(named):
     for pick in (lowest, highest):
         with pytest.raises(MeasureError, match=pick.__name__):
             pick(named)
+
+
+@pytest.mark.parametrize("named", [{"qmix": 2.0 * 1.021, "gilbert": 2.0}, {"qmix": 2.0, "gilbert": 2.0 * 1.021}])
+def test_matched_refuses_a_spread_past_the_tolerance_in_either_order(named):
+    with pytest.raises(MeasureError, match=r"lies 2\.10 % above"):
+        matched(named, 0.02)
+    assert matched(named, 0.022) == pytest.approx(0.021)
+
+
+@pytest.mark.parametrize("named", [{"qmix": 0.0, "gilbert": 2.0}, {"qmix": -2.0, "gilbert": -2.0},
+                                   {"qmix": math.nan, "gilbert": 2.0}, {}])
+def test_matched_refuses_what_is_not_positive(named):
+    with pytest.raises(MeasureError):
+        matched(named, 0.02)
 
 
 # wrdata files
