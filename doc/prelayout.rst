@@ -91,7 +91,7 @@ assumed.
 gilbert_ref holds two Gilbert cells with M1 and M3 at half width (their coupling capacitors at
 half area), each side under a pair of switches of four npn13G2 of Nx = 2, with qmix's loads, IF
 capacitors, LO ladder and bias block. Its replica is qmix's replica devices under a pair on the
-I base nets.
+I base nets, two npn13G2 of Nx = 1 on each of BIP and BIN (Gilbert comparison, below).
 
 Runs
 ----
@@ -490,13 +490,101 @@ run of the bench with finer levels), so the compression is the IF swing meeting 
 headroom, not the third-order term, which would put P-1dB 9.6 dB under the IIP3, near +5 dBm. The
 two-tone levels of −25 and −15 dBm a tone lie 12 dB or more under P-1dB.
 
-Gilbert reference
-^^^^^^^^^^^^^^^^^
+Gilbert comparison
+^^^^^^^^^^^^^^^^^^
 
-A copy of the conversion deck with gilbert_ref in place of qmix, cut to 1 us and run with ngspice
-outside signoff at tt (the copy is not kept), drew 2.276 mA on average over 0.5 to 1.0 us,
-against 2.243 mA for qmix in the same deck, 1.5 % more. The gilbert bench, which compares the
-two at equal current, is not built yet.
+``signoff sim signoff/qmix.toml gilbert --schematic`` runs benches/gilbert.sp, which holds qmix and
+gilbert_ref side by side. Each mixer has its own VDD source and its own copy of the conversion
+bench's RF drive, LO drive and IF load. The copies are instances of one subcircuit whose body
+includes benches/rf_drive.sp and benches/lo_and_if.sp. The tone, window and step are those of the
+conversion bench. cg_advantage_db is the lower of the I and Q gains of qmix less the lower of those
+of gilbert_ref. The analysis compares the two at equal current, so the post script refuses a run
+whose supply currents differ by more than 2 % of the lower one. Each run took 172 s of one core at
+tt, 229 s at ss_cold and 173 s at ff_hot.
+
+=======  ==========  =============  ===========  ==============  ===============
+corner   qmix_cg_db  gilbert_cg_db  qmix_idd_ma  gilbert_idd_ma  cg_advantage_db
+=======  ==========  =============  ===========  ==============  ===============
+tt       7.278       4.438          2.2397       2.2379          2.839
+ss_cold  7.461       4.569          1.8097       1.8069          2.892
+ff_hot   6.915       4.117          2.7472       2.7452          2.797
+=======  ==========  =============  ===========  ==============  ===============
+
+The stretch row gilbert_advantage (2.5 to 3.5 dB) is met at the three corners, with 0.30 dB to spare
+at ff_hot, and the supply currents agree within 0.16 %. The qmix columns agree with the conversion
+bench at tt on the same commit
+(``signoff sim signoff/qmix.toml conversion --schematic --corner tt``) within 4e-5 dB and 3e-6 mA,
+and with its table above at ss_cold and ff_hot in every digit printed, so each copy of the
+subcircuit drives its mixer as the conversion bench does. The I path of gilbert_ref lies 0.009 to
+0.017 dB under its Q path.
+
+gilbert_ref's replica first had one npn13G2 of Nx = 1 on each of BIP and BIN. A Gilbert side
+conducts through one switch of eight emitter units at half the current of a qmix side, so that
+replica ran at 4/3 of its cores' emitter density, where qmix's runs at 2/3. Its drain then sat below
+the cores' drains instead of above them, and VGM set more current in the cores. The same command at
+commit eca324f, before the change, gave gilbert_ref 1.49, 1.11 and 1.74 % more supply current than
+qmix at tt, ss_cold and ff_hot, and an advantage of 2.75, 2.82 and 2.70 dB. The replica now has two
+npn13G2 of Nx = 1 on each base, the four devices of qmix's replica, so both replicas run at 2/3 of
+their cores' density. That brought the currents together and raised the advantage by 0.07 to
+0.10 dB. The transconductor, loads, switches and bias block were not changed.
+
+With ideal switches the analysis gives sqrt(2), or 3.01 dB (``switching.gain_ratio()``, after
+section 2.1 of *Analysis and Design of a Quadrature Down-Conversion Mixer for UHF RFID Readers*),
+because the quad's fundamental is sqrt(2)/pi against the pair's 2/pi and the shared transconductor
+has twice the transconductance of each Gilbert cell's. The paper reports 2.8 dB in simulation
+(Table 1). The bench lies 0.12 to 0.21 dB under 3.01 dB. The table below takes that apart, one cause
+a column, each from the computation or run described after it. All figures are in dB.
+
+=======  =====  ===============  ============  ==============  =========  =====
+corner   ideal  exponential law  device curve  ideal gm stage  M1 gates   pins
+=======  =====  ===============  ============  ==============  =========  =====
+tt       3.010  2.943            2.930         2.911           2.826      2.839
+ss_cold  3.010  2.971            2.963         2.948           2.881      2.892
+ff_hot   3.010  2.911            2.892         2.868           2.782      2.797
+=======  =====  ===============  ============  ==============  =========  =====
+
+Exponential law. The base nets carry 194.3 mV of LO in qmix and 194.0 mV in gilbert_ref at every
+corner (the 915 MHz tone of v(xqmix.bip) and v(xgilbert.xcore.bip), which the deck writes). With the
+analysis's ratio A/VT, VT = kT/q at the corner's temperature (7.51, 9.67 and 6.29 for qmix, 7.50,
+9.66 and 6.28 for gilbert_ref), ``switching.quad(ratio)[0]`` falls 0.13, 0.08 and 0.19 dB under
+sqrt(2)/pi and ``switching.pair(ratio)`` 0.07, 0.04 and 0.09 dB under 2/pi. The column is 20 log10
+of twice the first over the second. The quad loses more to a finite LO because two switches that
+hand over are driven 90 degrees apart, so their base difference crosses zero with a slope of
+sqrt(2) A, against 2 A in the pair. The analysis's own 0.19 V on the bases gives the same column
+within 0.006 dB.
+
+Device curve. A DC sweep of one npn13G2 of Nx = 2 at Vcb = 0, with the corner's HBT library and
+temperature (ngspice outside signoff, the deck not kept), gives its emitter current against Vbe with
+its emitter and base resistance. Dividing each side's current (M1 and M3 of the bias_op table above)
+among its switches by that curve in place of the exponential law costs another 0.009 to 0.018 dB. A
+conducting switch of qmix carries a whole side current, twice that of a Gilbert switch, so its ohmic
+drop widens its hand-over more.
+
+Ideal gm stage. Copies of the decks with M1 and M3 of both mixers replaced by a DC current source at
+the bias_op side current and a voltage-controlled current source on the RF pins (10 mS a side in
+qmix, 5 mS in each Gilbert side), run through ngspice outside signoff, give the switching stages
+alone at 915 MHz. They lie 0.015 to 0.024 dB under the device curve, which leaves out stored charge
+and a Vcb other than zero. The runs do not separate the two.
+
+M1 gates. The bench's advantage with each mixer's gain referred to the 915.5 MHz differential
+amplitude between its M1 gates instead of its pins (G1P and G1N, written by copies of the decks)
+lies 0.07 to 0.09 dB under the ideal gm stage. That part belongs to M1 and M3 under the switches.
+Their drains ride the common emitters, which follow the highest base. In a Gilbert cell that swings
+over the whole LO amplitude at twice the LO frequency, and in qmix over 29 % of it at four times, so
+the two transconductors work at different drain waveforms at equal mean current. Copies of the decks
+with the LO at 91.5 MHz and the RF at 92 MHz (step 455.3 ps) give 2.828, 2.881 and 2.791 dB referred
+to the M1 gates, within 0.01 dB of 915 MHz, so this part does not come from the capacitance at the
+drains. The runs do not separate it further.
+
+Pins. gilbert_ref's M1 gates see 0.011 to 0.015 dB less of the pin voltage than qmix's at 915 MHz
+(0.9644 against 0.9658 at tt), which gives that much back to the advantage at the pins. At 92 MHz
+the difference grows to 0.098 dB at tt, because the half-area coupling capacitors on the same
+20 kohm gate resistors put gilbert_ref's high-pass corner at 16 MHz against qmix's 8 MHz. Those two
+high passes alone differ by 0.096 dB at 92 MHz.
+
+The IF load is common to both mixers and divides out. A copy of the tt deck with the 10 kohm
+differential loads raised to 100 kohm raised both gains by 1.18 dB and moved the advantage by
+0.0004 dB.
 
 Run cost
 --------
@@ -589,6 +677,11 @@ The spec check now takes 97 CPU-minutes, and CI has about 9 minutes to spare. Th
 36 % of it, because its two 10 us windows follow from the 100 kHz tone spacing of the iip3 row. At
 1/20 of the LO period the twotone run at tt took 17 % less time, but the floor bins rose past a
 tenth of the IM3 products and the post script refused the run, so the bench keeps 1/24.
+
+The gilbert bench came after that run. ``signoff sim signoff/qmix.toml gilbert --schematic`` on two
+cores took 172, 229 and 173 s at tt, ss_cold and ff_hot by the same file times, 574 s in all, about
+twice the conversion bench, whose deck it holds twice. That adds about 5 minutes to CI and leaves
+about 4 of the 9 to spare.
 
 Cheaper runs
 ^^^^^^^^^^^^
@@ -867,7 +960,11 @@ at the default reltol and +14.9 dBm at 1e-5, at tt).
 Not run
 -------
 
-* The noise and gilbert benches are not built, so their rows stay on signoff/pending.
+* The noise bench is not built, so its row stays on signoff/pending.
+* The gilbert bench ran at the three CI corners without mismatch. The runs that take its advantage
+  apart ran through ngspice outside signoff on copies that are not kept: the npn13G2 sweep, the
+  91.5 MHz LO, the M1 gates and the ideal gm stage at the three corners, and the 100 kohm IF load
+  at tt only.
 * The fault mgtr_aux_removed ran only as the twotone bench on a patched copy at the three CI
   corners, outside CI. ``signoff run --release``, the only run that tries it, was not run.
 * The twotone and compression benches ran without mismatch, and iip2 only with it, over the
