@@ -14,6 +14,11 @@ PERIOD_TOLERANCE = 1e-6
 # the specification refers dBm to the 100 ohm differential termination at the RF pins
 TERMINATION = 100.0
 
+BOLTZMANN = 1.380649e-23
+# the reference temperature of the noise figure
+NOISE_TEMPERATURE = 290.0
+GRID_TOLERANCE = 1e-6
+
 
 class MeasureError(ValueError):
     pass
@@ -26,7 +31,8 @@ class Waves:
         self.path = path
         self.names = names
         self._columns = {name.lower(): data[:, index] for index, name in enumerate(names)}
-        self.time = self._columns["time"]
+        self.scale = data[:, 0]
+        self.time = self.scale
 
     def __getitem__(self, name):
         if name.lower() not in self._columns:
@@ -34,8 +40,8 @@ class Waves:
         return self._columns[name.lower()]
 
 
-def read(path):
-    """Reads a file written by wrdata with wr_singlescale and wr_vecnames set."""
+def read(path, scale="time"):
+    """Reads a file written by wrdata with wr_singlescale and wr_vecnames set, whose first column is scale."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -49,8 +55,8 @@ def read(path):
     names = lines[0].split()
     if not names or NUMBER.fullmatch(names[0]):
         raise MeasureError(f"{path}: no header line of vector names (the deck must set wr_vecnames)")
-    if names[0].lower() != "time":
-        raise MeasureError(f"{path}: the first column is {names[0]!r}, not time")
+    if names[0].lower() != scale:
+        raise MeasureError(f"{path}: the first column is {names[0]!r}, not {scale}")
     folded = [name.lower() for name in names]
     if len(set(folded)) != len(folded):
         raise MeasureError(f"{path}: repeated column names in {' '.join(names)}")
@@ -81,8 +87,8 @@ def read(path):
     back = np.flatnonzero(np.diff(data[:, 0]) < 0)
     if len(back):
         row = back[0]
-        raise MeasureError(f"{path} line {row + 3}: time goes back from {data[row, 0]:.9g} s"
-                           f" to {data[row + 1, 0]:.9g} s")
+        raise MeasureError(f"{path} line {row + 3}: {scale} goes back from {data[row, 0]:.9g}"
+                           f" to {data[row + 1, 0]:.9g}")
     return Waves(path, names, data)
 
 
@@ -152,6 +158,82 @@ def hann_tone(time, values, frequency, start, stop):
     taper = 1 - np.cos(2 * math.pi * (moments - start) / (stop - start))
     product = taper * samples * np.exp(-2j * math.pi * frequency * moments)
     return complex(2 * _trapezoids(moments, product) / (stop - start))
+
+
+def spectrum(time, values, start, segment, count):
+    """One-sided density of values (unit^2/Hz) at the multiples of 1/segment, averaged over count
+    untapered segments laid end to end from start. The samples must lie on an even grid."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 3:
+        raise MeasureError("spectrum: time and values must be equal 1-D arrays of three points or more")
+    if not (np.isfinite(time).all() and np.isfinite(values).all()):
+        raise MeasureError("spectrum: time or values hold a non-finite number")
+    if not (isinstance(count, numbers.Integral) and count >= 1):
+        raise MeasureError(f"spectrum: {count} segments is not a whole number of one or more")
+    if not (_real(segment) and segment > 0 and _real(start)):
+        raise MeasureError(f"spectrum: segment {segment} s from {start} s is not a positive length")
+
+    # even grid, and whole samples in a segment
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if np.abs(np.diff(time) - step).max() > GRID_TOLERANCE * step:
+        raise MeasureError("spectrum: the samples are not on an even grid (the deck must linearize)")
+    samples = segment / step
+    if abs(samples - round(samples)) > GRID_TOLERANCE * samples:
+        raise MeasureError(f"spectrum: a segment of {segment:.9g} s is {samples:.9g} steps, not a whole number")
+    samples = round(samples)
+    first = (start - time[0]) / step
+    if first < -GRID_TOLERANCE or abs(first - round(first)) > GRID_TOLERANCE * max(first, 1):
+        raise MeasureError(f"spectrum: start {start:.9g} s is not a sample of the record")
+    first = round(first)
+    held = (len(time) - 1 - first) // samples
+    if held < count:
+        raise MeasureError(f"spectrum: the record holds {held} segments of {segment:.9g} s from"
+                           f" {start:.9g} s, fewer than {count}")
+
+    blocks = values[first:first + count * samples].reshape(count, samples)
+    densities = 2 * step * np.abs(np.fft.rfft(blocks, axis=1)) ** 2 / samples
+    return np.fft.rfftfreq(samples, step), densities.mean(axis=0)
+
+
+def band(frequencies, densities, low, high, exclude=()):
+    """Mean density over the bins from low to high, both included, leaving out the bins of exclude."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    densities = np.asarray(densities, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != densities.shape or len(frequencies) < 2:
+        raise MeasureError("band: frequencies and densities must be equal 1-D arrays")
+    spacing = frequencies[1] - frequencies[0]
+    if not (_real(low) and _real(high) and 0 < low <= high <= frequencies[-1]):
+        raise MeasureError(f"band: {low} to {high} Hz is not a band inside 0 to {frequencies[-1]:.6g} Hz")
+    for frequency in exclude:
+        if not (_real(frequency) and low <= frequency <= high):
+            raise MeasureError(f"band: {frequency} Hz to leave out is not inside the band")
+        if abs(frequency / spacing - round(frequency / spacing)) > GRID_TOLERANCE * frequency / spacing:
+            raise MeasureError(f"band: {frequency:.9g} Hz to leave out is not a bin")
+    tolerance = GRID_TOLERANCE * spacing
+    chosen = (frequencies >= low - tolerance) & (frequencies <= high + tolerance)
+    for frequency in exclude:
+        chosen &= np.abs(frequencies - frequency) > tolerance
+    if not chosen.any():
+        raise MeasureError(f"band: no bin lies from {low:.6g} to {high:.6g} Hz")
+    return float(densities[chosen].mean()), int(chosen.sum())
+
+
+def noise_figure(density, gain, resistance, temperature=NOISE_TEMPERATURE):
+    """10 log10 of an output density (V^2/Hz) over the source's 4kTR carried by a voltage gain."""
+    for name, value in (("density", density), ("gain", gain), ("resistance", resistance),
+                        ("temperature", temperature)):
+        if not (_real(value) and value > 0):
+            raise MeasureError(f"noise_figure: {name} {value} is not a positive finite number")
+    return db10(density / (gain**2 * 4 * BOLTZMANN * temperature * resistance))
+
+
+def agree_db(measured, expected, within_db, what):
+    """10 log10(measured / expected), which must lie within within_db of zero."""
+    ratio = db10(measured / expected) if _real(expected) and expected > 0 else db10(float("nan"))
+    if abs(ratio) > within_db:
+        raise MeasureError(f"{what}: {ratio:+.2f} dB apart, more than {within_db} dB")
+    return ratio
 
 
 def mean(time, values, start, stop):

@@ -696,6 +696,100 @@ def test_gilbert_refuses_a_garbled_file(tmp_path):
     refused(run("gilbert.py", tmp_path), "cg_advantage_db")
 
 
+# noise.py
+noise_bench = bench("noise")
+KT0 = 4 * 1.380649e-23 * 290
+STATIC_STEP, RUNNING_STEP = 4e-9, 0.25e-9
+NOISE_FREQUENCIES = np.arange(1, 21) * 0.5e6
+
+
+def bins_of(frequencies, amplitudes, time):
+    """A sum of cosines on the record's bins, at phases that differ from bin to bin."""
+    return sum(amplitude * np.cos(2 * np.pi * frequency * time + 0.7 * index)
+               for index, (frequency, amplitude) in enumerate(zip(frequencies, amplitudes)))
+
+
+def noise_case(folder, static_db=None, output=None, gain=1.2, segments=2):
+    """Files of a noise run whose static records hold densities, on the .noise frequencies, that agree with
+    .noise but for static_db {group: dB}, and whose running I and Q outputs hold output (V^2/Hz) on every
+    bin from 0.5 to 10 MHz besides the tones, with the upper and lower sidebands' gains gain and gain/2."""
+    static_db = static_db or {}
+    output = 2 * gain**2 * KT0 * 100 if output is None else output
+    shaping = np.sinc(NOISE_FREQUENCIES * STATIC_STEP) ** 4
+    density = 1e-16 * np.linspace(1, 2, len(NOISE_FREQUENCIES))
+    columns = {"onoise_spectrum": np.sqrt(5 * density)}
+    for group, column in noise_bench.GROUPS.items():
+        columns[column] = density * 10 ** (-static_db.get(group, 0.0) / 10)
+        time = np.arange(8001) * STATIC_STEP
+        half = bins_of(NOISE_FREQUENCIES, np.sqrt(density * shaping / (2 * noise_bench.SEGMENT)), time)
+        write(folder / f"static_{group}.txt", time, {"v(ifip)": 0.4 + half, "v(ifin)": 0.4 - half})
+    columns["nflicker"] = np.full(len(NOISE_FREQUENCIES), output / 100)
+    names = ["frequency", *columns]
+    header = " " + " ".join(name.ljust(15) for name in names)
+    np.savetxt(folder / "noise_static.txt", np.column_stack([NOISE_FREQUENCIES, *columns.values()]),
+               fmt="% .8e", header=header, comments="")
+    np.savetxt(folder / "noise_flicker.txt", [[1e6, output / 100], [2e6, output / 200]], fmt="% .8e",
+               header=" frequency       nflicker", comments="")
+
+    time = np.arange(round((0.3e-6 + segments * noise_bench.SEGMENT) / RUNNING_STEP) + 1) * RUNNING_STEP
+    emf = 1e-3
+    source = emf / 2 * (np.cos(2 * np.pi * noise_bench.USB * time) + np.cos(2 * np.pi * noise_bench.LSB * time))
+    noise = [frequency for frequency in np.arange(1, 21) * 0.5e6 if frequency not in (1e6, 5.5e6)]
+    waves = {"v(rfsp)": source, "v(rfsn)": -source}
+    for path, turn_ in (("i", 0.0), ("q", 1.1)):
+        tones = gain * emf * np.cos(2 * np.pi * 1e6 * time + turn_) + gain / 2 * emf * np.cos(2 * np.pi * 5.5e6 * time)
+        half = (tones + bins_of(noise, np.full(len(noise), np.sqrt(2 * output / noise_bench.SEGMENT)), time + turn_)) / 2
+        waves[f"v(if{path}p)"] = 0.6 + half
+        waves[f"v(if{path}n)"] = 0.6 - half
+    write(folder / "noise_running.txt", time, waves)
+
+
+def test_noise_figure_of_a_noiseless_mixer_that_folds_both_sidebands(tmp_path):
+    noise_case(tmp_path)
+    found = figures(run("noise.py", tmp_path))
+    assert found["nf_ssb_db"] == pytest.approx(10 * math.log10(2), abs=0.1)
+    assert found["nf_ssb_q_db"] == pytest.approx(10 * math.log10(2), abs=0.1)
+    assert found["nf_dsb_db"] == pytest.approx(10 * math.log10(2 / 1.25), abs=0.1)
+    assert found["gain_usb_db"] == pytest.approx(20 * math.log10(1.2), abs=1e-3)
+    assert found["gain_lsb_db"] == pytest.approx(20 * math.log10(0.6), abs=1e-3)
+    assert found["load_flicker_db"] == pytest.approx(10 * math.log10(1.01), abs=1e-3)
+    for figure in noise_bench.GROUP_FIGURES.values():
+        assert found[f"static_{figure}_db"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("group", ["gsource", "gswitch"])
+@pytest.mark.parametrize("apart_db, accepted", [(1.02, False), (-1.02, False), (0.98, True), (-0.98, True)])
+def test_noise_stops_when_a_static_group_disagrees_with_noise(tmp_path, group, apart_db, accepted):
+    noise_case(tmp_path, static_db={group: apart_db})
+    done = run("noise.py", tmp_path)
+    if accepted:
+        assert figures(done)[f"static_{noise_bench.GROUP_FIGURES[group]}_db"] == pytest.approx(apart_db, abs=0.01)
+    else:
+        refused(done, "nf_ssb_db")
+        assert group in done.stderr
+
+
+def test_noise_refuses_a_record_one_segment_short(tmp_path):
+    noise_case(tmp_path, segments=noise_bench.RUNNING_SEGMENTS - 1)
+    done = run("noise.py", tmp_path)
+    refused(done, "nf_ssb_db")
+    assert "fewer than 2" in done.stderr
+
+
+@pytest.mark.parametrize("name", ["noise_static.txt", "static_gbias.txt", "noise_running.txt", "noise_flicker.txt"])
+def test_noise_refuses_a_missing_file(tmp_path, name):
+    noise_case(tmp_path)
+    (tmp_path / name).unlink()
+    refused(run("noise.py", tmp_path), "nf_ssb_db")
+
+
+@pytest.mark.parametrize("name", ["noise_static.txt", "static_gload.txt", "noise_running.txt"])
+def test_noise_refuses_a_garbled_file(tmp_path, name):
+    noise_case(tmp_path)
+    garble(tmp_path / name, 5)
+    refused(run("noise.py", tmp_path), "nf_ssb_db")
+
+
 # decks against their scripts
 SUFFIXES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 SOURCE = re.compile(r"^(VRF[PN]\d)\s+\S+\s+\S+\s+sin\(0\s+\{(.+?)\}\s+\{(\w+)\}\s+(\S+)\s+0\s+(\S+)\)\s*$",

@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from henquad.measure import (MeasureError, db10, db20, dbm, emit, falls_by, hann_tone, highest, intercept_dbm,
-                             last_outside, lowest, matched, maximum, mean, minimum, moving_mean, periods,
-                             ratio_of_means, read, slope, tone, two_tone_dbm)
+from henquad.measure import (MeasureError, agree_db, band, db10, db20, dbm, emit, falls_by, hann_tone,
+                             highest, intercept_dbm, last_outside, lowest, matched, maximum, mean, minimum,
+                             moving_mean, noise_figure, periods, ratio_of_means, read, slope, spectrum, tone,
+                             two_tone_dbm)
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 PERIOD = 2e-6
@@ -404,3 +405,85 @@ def test_two_tone_dbm_is_the_mean_power_a_tone():
 def test_two_tone_dbm_refuses_a_broken_drive(amplitudes):
     with pytest.raises(MeasureError):
         two_tone_dbm(amplitudes, 1e-3, 0.5)
+
+
+# spectrum, band, noise_figure, agree_db
+def white(density, step, duration, seed):
+    """A white record of one-sided density (V^2/Hz), sampled every step."""
+    generator = np.random.default_rng(seed)
+    count = round(duration / step) + 1
+    return np.arange(count) * step, generator.normal(0, math.sqrt(density / (2 * step)), count)
+
+
+def test_spectrum_finds_a_known_white_density():
+    time, values = white(4e-16, 1e-9, 40e-6, 11)
+    frequencies, densities = spectrum(time, values, 0.0, 2e-6, 20)
+    density, bins = band(frequencies, densities, 0.5e6, 50e6)
+    assert bins == 100
+    assert abs(db10(density / 4e-16)) < 0.5
+
+
+def test_spectrum_refuses_one_segment_fewer_than_asked():
+    time, values = white(1e-16, 1e-9, 4.3e-6, 3)
+    spectrum(time, values, 0.3e-6, 2e-6, 2)
+    with pytest.raises(MeasureError, match="holds 1 segments"):
+        spectrum(time[:-2], values[:-2], 0.3e-6, 2e-6, 2)
+
+
+def test_spectrum_places_a_tone_in_its_bin():
+    time = np.arange(8001) * 0.25e-9
+    frequencies, densities = spectrum(time, 0.01 * np.cos(2 * np.pi * 1e6 * time), 0.0, 2e-6, 1)
+    assert frequencies[2] == pytest.approx(1e6)
+    assert densities[2] == pytest.approx(2 * (0.01 / 2) ** 2 * 8000 * 0.25e-9, rel=1e-9)
+    assert densities[1] < 1e-20 and densities[3] < 1e-20
+
+
+@pytest.mark.parametrize("time, message", [
+    (np.append(np.arange(100) * 1e-9, 100.5e-9), "even grid"),
+    (np.arange(101) * 1.5e-9, "not a whole number"),
+])
+def test_spectrum_refuses_an_uneven_or_odd_grid(time, message):
+    with pytest.raises(MeasureError, match=message):
+        spectrum(time, np.zeros_like(time), 0.0, 20e-9, 1)
+
+
+def test_band_leaves_out_the_tone_bins():
+    frequencies = np.arange(20) * 0.5e6
+    densities = np.ones(20)
+    densities[2] = 1e6
+    assert band(frequencies, densities, 0.5e6, 5e6, exclude=(1e6,)) == (1.0, 9)
+
+
+@pytest.mark.parametrize("low, high, exclude, message", [
+    (5e6, 1e6, (), "not a band"),
+    (1e6, 5e6, (1.2e6,), "not a bin"),
+    (1e6, 5e6, (7e6,), "not inside"),
+    (1e6, 1e6, (1e6,), "no bin"),
+])
+def test_band_refuses(low, high, exclude, message):
+    with pytest.raises(MeasureError, match=message):
+        band(np.arange(20) * 0.5e6, np.ones(20), low, high, exclude)
+
+
+def test_noise_figure_of_a_noiseless_mixer_that_folds_both_sidebands():
+    gain = 1.3
+    source = gain**2 * 4 * 1.380649e-23 * 290 * 100
+    assert noise_figure(2 * source, gain, 100) == pytest.approx(3.0103, abs=0.1)
+    assert noise_figure(source, gain, 100) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("density, gain", [(0.0, 1.0), (1e-17, 0.0), (float("nan"), 1.0)])
+def test_noise_figure_refuses_what_has_no_density_or_gain(density, gain):
+    with pytest.raises(MeasureError):
+        noise_figure(density, gain, 100)
+
+
+@pytest.mark.parametrize("measured, expected", [(1.0, 1.26), (1.26, 1.0)])
+def test_agree_db_refuses_just_past_a_db_in_both_senses(measured, expected):
+    with pytest.raises(MeasureError, match="more than 1.0 dB"):
+        agree_db(measured, expected, 1.0, "group")
+
+
+@pytest.mark.parametrize("measured, expected", [(1.0, 1.25), (1.25, 1.0)])
+def test_agree_db_accepts_just_inside_a_db(measured, expected):
+    assert abs(agree_db(measured, expected, 1.0, "group")) < 1.0
