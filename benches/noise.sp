@@ -118,179 +118,130 @@ BNBN4 xdut.bqn xdut.dn I=sqrt(abs(2*qe*v(ien)*v(w4)/v(betan)))*v(gswitch)*v(u35)
 
 .control
 set wr_singlescale
-set numdgt=6
 
-* unit white noise, Gaussian samples joined by straight lines as trnoise makes them, every 4 ns for
-* the static case and every 1/16 of the LO period for the running case
-setplot new
-let t = vector(8001)*4n
-settype time t
-setscale t
-let k = 1
-repeat 35
-  let u{$&k} = sgauss(t)/sqrt(2*4n)
-  let u{$&k}[0] = 0
-  let k = k + 1
-end
-wrdata static_a.txt u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18
-wrdata static_b.txt u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 u32 u33 u34 u35
+* frozen LO first, the static case in which the noise sources are checked against .noise, then
+* the LO running with every group on
+foreach frozen 1 0
+  if $frozen = 1
+    set rows = 8001
+    set step = 4n
+  else
+    set rows = 62954
+    set step = 68.306p
+  end
 
-setplot new
-let t = vector(62954)*68.306p
-settype time t
-setscale t
-let k = 1
-repeat 35
-  let u{$&k} = sgauss(t)/sqrt(2*68.306p)
-  let u{$&k}[0] = 0
-  let k = k + 1
-end
-wrdata running_a.txt u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18
-wrdata running_b.txt u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 u32 u33 u34 u35
+  * unit white noise, Gaussian samples joined by straight lines as trnoise makes them
+  set numdgt=6
+  setplot new
+  let t = vector($rows)*$step
+  settype time t
+  setscale t
+  let k = 1
+  repeat 35
+    let u{$&k} = sgauss(t)/sqrt(2*$step)
+    let u{$&k}[0] = 0
+    let k = k + 1
+  end
+  wrdata unit_a.txt u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18
+  wrdata unit_b.txt u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 u32 u33 u34 u35
+  set numdgt=10
 
-set numdgt=10
+  alterparam frozen = $frozen
+  reset
+  op
+  let rlip = @n.xdut.xcore.xlip.nr1[r_ac]
+  let rlin = @n.xdut.xcore.xlin.nr1[r_ac]
+  let rlqp = @n.xdut.xcore.xlqp.nr1[r_ac]
+  let rlqn = @n.xdut.xcore.xlqn.nr1[r_ac]
+  let rgate = @n.xdut.xcore.xr1p.nr1[r_ac]
+  let rbase = @n.xdut.xcore.xrbip.nr1[r_ac]
+  let sm1p = @n.xdut.xcore.xm1p.nsg13_lv_nmos[sid]
+  let sm3p = @n.xdut.xcore.xm3p.nsg13_lv_nmos[sid]
+  let sm1n = @n.xdut.xcore.xm1n.nsg13_lv_nmos[sid]
+  let sm3n = @n.xdut.xcore.xm3n.nsg13_lv_nmos[sid]
+  let icp = 0
+  let ibp = 0
+  let icn = 0
+  let ibn = 0
+  foreach switch 1a 1b 1c 1d 2a 2b 2c 2d 3a 3b 3c 3d 4a 4b 4c 4d
+    let icp = icp + @q.xdut.xcore.xqp.xq{$switch}.qnpn13g2[ic]
+    let ibp = ibp + @q.xdut.xcore.xqp.xq{$switch}.qnpn13g2[ib]
+    let icn = icn + @q.xdut.xcore.xqn.xq{$switch}.qnpn13g2[ic]
+    let ibn = ibn + @q.xdut.xcore.xqn.xq{$switch}.qnpn13g2[ib]
+  end
+  let betap = icp/ibp
+  let betan = icn/ibn
+  alter vrlip dc = $&rlip
+  alter vrlin dc = $&rlin
+  alter vrlqp dc = $&rlqp
+  alter vrlqn dc = $&rlqn
+  alter vrgate dc = $&rgate
+  alter vrbase dc = $&rbase
+  alter vsm1p dc = $&sm1p
+  alter vsm3p dc = $&sm3p
+  alter vsm1n dc = $&sm1n
+  alter vsm3n dc = $&sm3n
+  alter viep dc = $&icp
+  alter vien dc = $&icn
+  alter vbetap dc = $&betap
+  alter vbetan dc = $&betan
+  echo "sizing: r_ac $&rlip $&rlin $&rlqp $&rlqn $&rgate $&rbase, sid $&sm1p $&sm3p $&sm1n $&sm3n, ie $&icp $&icn, beta $&betap $&betan"
 
-* frozen LO: the static case, in which the noise sources are checked against .noise
-shell cp static_a.txt unit_a.txt
-shell cp static_b.txt unit_b.txt
-alterparam frozen=1
-reset
-op
-let rlip = @n.xdut.xcore.xlip.nr1[r_ac]
-let rlin = @n.xdut.xcore.xlin.nr1[r_ac]
-let rlqp = @n.xdut.xcore.xlqp.nr1[r_ac]
-let rlqn = @n.xdut.xcore.xlqn.nr1[r_ac]
-let rgate = @n.xdut.xcore.xr1p.nr1[r_ac]
-let rbase = @n.xdut.xcore.xrbip.nr1[r_ac]
-let sm1p = @n.xdut.xcore.xm1p.nsg13_lv_nmos[sid]
-let sm3p = @n.xdut.xcore.xm3p.nsg13_lv_nmos[sid]
-let sm1n = @n.xdut.xcore.xm1n.nsg13_lv_nmos[sid]
-let sm3n = @n.xdut.xcore.xm3n.nsg13_lv_nmos[sid]
-let icp = 0
-let ibp = 0
-let icn = 0
-let ibn = 0
-foreach switch 1a 1b 1c 1d 2a 2b 2c 2d 3a 3b 3c 3d 4a 4b 4c 4d
-  let icp = icp + @q.xdut.xcore.xqp.xq{$switch}.qnpn13g2[ic]
-  let ibp = ibp + @q.xdut.xcore.xqp.xq{$switch}.qnpn13g2[ib]
-  let icn = icn + @q.xdut.xcore.xqn.xq{$switch}.qnpn13g2[ic]
-  let ibn = ibn + @q.xdut.xcore.xqn.xq{$switch}.qnpn13g2[ib]
-end
-let betap = icp/ibp
-let betan = icn/ibn
-alter vrlip dc = $&rlip
-alter vrlin dc = $&rlin
-alter vrlqp dc = $&rlqp
-alter vrlqn dc = $&rlqn
-alter vrgate dc = $&rgate
-alter vrbase dc = $&rbase
-alter vsm1p dc = $&sm1p
-alter vsm3p dc = $&sm3p
-alter vsm1n dc = $&sm1n
-alter vsm3n dc = $&sm3n
-alter viep dc = $&icp
-alter vien dc = $&icn
-alter vbetap dc = $&betap
-alter vbetan dc = $&betan
-echo "sizing rl $&rlip $&rlin $&rlqp $&rlqn rgate $&rgate rbase $&rbase sid $&sm1p $&sm3p $&sm1n $&sm3n ie $&icp $&icn beta $&betap $&betan"
-noise v(ifip,ifin) vac lin 20 0.5meg 10meg 1
-setplot previous
+  if $frozen = 1
+    noise v(ifip,ifin) vac lin 20 0.5meg 10meg 1
+    setplot previous
 
-* .noise density of each group of noise sources, and the loads' flicker noise, which the sources leave out
-let nsource = onoise_rsp^2 + onoise_rsn^2 + onoise_rtrf^2
-let ngm = 0
-foreach device m1p m3p m1n m3n
-  let ngm = ngm + "onoise_n.xdut.xcore.x{$device}.nsg13_lv_nmos_idid"^2 + "onoise_n.xdut.xcore.x{$device}.nsg13_lv_nmos_ididedge"^2
+    * .noise density of each group
+    let nsource = onoise_rsp^2 + onoise_rsn^2 + onoise_rtrf^2
+    let ngm = 0
+    foreach device m1p m3p m1n m3n
+      let ngm = ngm + "onoise_n.xdut.xcore.x{$device}.nsg13_lv_nmos_idid"^2 + "onoise_n.xdut.xcore.x{$device}.nsg13_lv_nmos_ididedge"^2
+    end
+    let nload = 0
+    foreach load lip lin lqp lqn
+      let nload = nload + "onoise_n.xdut.xcore.x{$load}.nr1_body thermal noise"^2 + "onoise_n.xdut.xcore.x{$load}.nr1_end 1 resistance thermal noise"^2 + "onoise_n.xdut.xcore.x{$load}.nr1_end 2 resistance thermal noise"^2
+    end
+    let nbias = 0
+    foreach resistor r1p r3p r1n r3n rbip rbqp rbin rbqn
+      let nbias = nbias + "onoise_n.xdut.xcore.x{$resistor}.nr1_body thermal noise"^2 + "onoise_n.xdut.xcore.x{$resistor}.nr1_end 1 resistance thermal noise"^2 + "onoise_n.xdut.xcore.x{$resistor}.nr1_end 2 resistance thermal noise"^2
+    end
+    let nswitch = 0
+    foreach switch xqp.xq1a xqp.xq1b xqp.xq1c xqp.xq1d xqp.xq2a xqp.xq2b xqp.xq2c xqp.xq2d xqp.xq3a xqp.xq3b xqp.xq3c xqp.xq3d xqp.xq4a xqp.xq4b xqp.xq4c xqp.xq4d xqn.xq1a xqn.xq1b xqn.xq1c xqn.xq1d xqn.xq2a xqn.xq2b xqn.xq2c xqn.xq2d xqn.xq3a xqn.xq3b xqn.xq3c xqn.xq3d xqn.xq4a xqn.xq4b xqn.xq4c xqn.xq4d
+      let nswitch = nswitch + "onoise_q.xdut.xcore.{$switch}.qnpn13g2_ic"^2 + "onoise_q.xdut.xcore.{$switch}.qnpn13g2_ib"^2
+    end
+    set wr_vecnames
+    wrdata noise_static.txt onoise_spectrum nsource ngm nload nbias nswitch
+    unset wr_vecnames
+    foreach group gsource ggm gload gbias gswitch
+      alter vgsource dc = 0
+      alter vggm dc = 0
+      alter vgload dc = 0
+      alter vgbias dc = 0
+      alter vgswitch dc = 0
+      alter v$group dc = 1
+      tran 4n 32u 0 4n
+      set wr_vecnames
+      linearize v(ifip) v(ifin)
+      wrdata static_{$group}.txt v(ifip) v(ifin)
+      unset wr_vecnames
+    end
+  else
+    * the loads' flicker noise, which the sources leave out
+    noise v(ifip,ifin) vac lin 2 1meg 2meg 1
+    setplot previous
+    let nflicker = 0
+    foreach load lip lin lqp lqn
+      let nflicker = nflicker + "onoise_n.xdut.xcore.x{$load}.nr1_body 1/f noise"^2
+    end
+    set wr_vecnames
+    wrdata noise_flicker.txt nflicker
+    unset wr_vecnames
+    tran 0.25n 4.3u 0 68.306p
+    linearize v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfsp) v(rfsn)
+    set wr_vecnames
+    wrdata noise_running.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfsp) v(rfsn)
+  end
 end
-let nload = 0
-let nflicker = 0
-foreach load lip lin lqp lqn
-  let nload = nload + "onoise_n.xdut.xcore.x{$load}.nr1_body thermal noise"^2 + "onoise_n.xdut.xcore.x{$load}.nr1_end 1 resistance thermal noise"^2 + "onoise_n.xdut.xcore.x{$load}.nr1_end 2 resistance thermal noise"^2
-  let nflicker = nflicker + "onoise_n.xdut.xcore.x{$load}.nr1_body 1/f noise"^2
-end
-let nbias = 0
-foreach resistor r1p r3p r1n r3n rbip rbqp rbin rbqn
-  let nbias = nbias + "onoise_n.xdut.xcore.x{$resistor}.nr1_body thermal noise"^2 + "onoise_n.xdut.xcore.x{$resistor}.nr1_end 1 resistance thermal noise"^2 + "onoise_n.xdut.xcore.x{$resistor}.nr1_end 2 resistance thermal noise"^2
-end
-let nswitch = 0
-foreach switch xqp.xq1a xqp.xq1b xqp.xq1c xqp.xq1d xqp.xq2a xqp.xq2b xqp.xq2c xqp.xq2d xqp.xq3a xqp.xq3b xqp.xq3c xqp.xq3d xqp.xq4a xqp.xq4b xqp.xq4c xqp.xq4d xqn.xq1a xqn.xq1b xqn.xq1c xqn.xq1d xqn.xq2a xqn.xq2b xqn.xq2c xqn.xq2d xqn.xq3a xqn.xq3b xqn.xq3c xqn.xq3d xqn.xq4a xqn.xq4b xqn.xq4c xqn.xq4d
-  let nswitch = nswitch + "onoise_q.xdut.xcore.{$switch}.qnpn13g2_ic"^2 + "onoise_q.xdut.xcore.{$switch}.qnpn13g2_ib"^2
-end
-set wr_vecnames
-wrdata noise_static.txt onoise_spectrum nsource ngm nload nbias nswitch nflicker
-unset wr_vecnames
-foreach group gsource ggm gload gbias gswitch
-  alter vgsource dc = 0
-  alter vggm dc = 0
-  alter vgload dc = 0
-  alter vgbias dc = 0
-  alter vgswitch dc = 0
-  alter v$group dc = 1
-  tran 4n 32u 0 4n
-  rusage time
-  set wr_vecnames
-  linearize v(ifip) v(ifin)
-  wrdata static_{$group}.txt v(ifip) v(ifin)
-  unset wr_vecnames
-end
-
-* LO running, every group on
-shell cp running_a.txt unit_a.txt
-shell cp running_b.txt unit_b.txt
-alterparam frozen=0
-reset
-op
-let rlip = @n.xdut.xcore.xlip.nr1[r_ac]
-let rlin = @n.xdut.xcore.xlin.nr1[r_ac]
-let rlqp = @n.xdut.xcore.xlqp.nr1[r_ac]
-let rlqn = @n.xdut.xcore.xlqn.nr1[r_ac]
-let rgate = @n.xdut.xcore.xr1p.nr1[r_ac]
-let rbase = @n.xdut.xcore.xrbip.nr1[r_ac]
-let sm1p = @n.xdut.xcore.xm1p.nsg13_lv_nmos[sid]
-let sm3p = @n.xdut.xcore.xm3p.nsg13_lv_nmos[sid]
-let sm1n = @n.xdut.xcore.xm1n.nsg13_lv_nmos[sid]
-let sm3n = @n.xdut.xcore.xm3n.nsg13_lv_nmos[sid]
-let icp = 0
-let ibp = 0
-let icn = 0
-let ibn = 0
-foreach switch 1a 1b 1c 1d 2a 2b 2c 2d 3a 3b 3c 3d 4a 4b 4c 4d
-  let icp = icp + @q.xdut.xcore.xqp.xq{$switch}.qnpn13g2[ic]
-  let ibp = ibp + @q.xdut.xcore.xqp.xq{$switch}.qnpn13g2[ib]
-  let icn = icn + @q.xdut.xcore.xqn.xq{$switch}.qnpn13g2[ic]
-  let ibn = ibn + @q.xdut.xcore.xqn.xq{$switch}.qnpn13g2[ib]
-end
-let betap = icp/ibp
-let betan = icn/ibn
-alter vrlip dc = $&rlip
-alter vrlin dc = $&rlin
-alter vrlqp dc = $&rlqp
-alter vrlqn dc = $&rlqn
-alter vrgate dc = $&rgate
-alter vrbase dc = $&rbase
-alter vsm1p dc = $&sm1p
-alter vsm3p dc = $&sm3p
-alter vsm1n dc = $&sm1n
-alter vsm3n dc = $&sm3n
-alter viep dc = $&icp
-alter vien dc = $&icn
-alter vbetap dc = $&betap
-alter vbetan dc = $&betan
-echo "sizing rl $&rlip $&rlin $&rlqp $&rlqn rgate $&rgate rbase $&rbase sid $&sm1p $&sm3p $&sm1n $&sm3n ie $&icp $&icn beta $&betap $&betan"
-noise v(ifip,ifin) vac lin 2 1meg 2meg 1
-setplot previous
-let nflicker = 0
-foreach load lip lin lqp lqn
-  let nflicker = nflicker + "onoise_n.xdut.xcore.x{$load}.nr1_body 1/f noise"^2
-end
-set wr_vecnames
-wrdata noise_flicker.txt nflicker
-unset wr_vecnames
-tran 0.25n 4.3u 0 68.306p
-rusage all
-linearize v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfsp) v(rfsn)
-set wr_vecnames
-wrdata noise_running.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfsp) v(rfsn)
-shell rm -f unit_a.txt unit_b.txt static_a.txt static_b.txt running_a.txt running_b.txt
+shell rm -f unit_a.txt unit_b.txt
 .endc
 .end

@@ -723,7 +723,6 @@ def noise_case(folder, static_db=None, output=None, gain=1.2, segments=2):
         time = np.arange(8001) * STATIC_STEP
         half = bins_of(NOISE_FREQUENCIES, np.sqrt(density * shaping / (2 * noise_bench.SEGMENT)), time)
         write(folder / f"static_{group}.txt", time, {"v(ifip)": 0.4 + half, "v(ifin)": 0.4 - half})
-    columns["nflicker"] = np.full(len(NOISE_FREQUENCIES), output / 100)
     names = ["frequency", *columns]
     header = " " + " ".join(name.ljust(15) for name in names)
     np.savetxt(folder / "noise_static.txt", np.column_stack([NOISE_FREQUENCIES, *columns.values()]),
