@@ -23,9 +23,13 @@ $(VENV)/installed: pyproject.toml
 analysis: $(VENV)/installed
 	$(VENV)/bin/python -m henquad.analysis.report --runs build/analysis
 
+# the tests run beside the sign-off, which keeps both cores busy from the start
 test: all $(VENV)/installed
-	$(VENV)/bin/python -m pytest -q
-	signoff run signoff/qmix.toml
+	$(VENV)/bin/python -m pytest -q > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run signoff/qmix.toml; signed=$$?; \
+	wait $$tests; passed=$$?; \
+	echo; echo "pytest:"; cat build/pytest.log; \
+	test $$signed -eq 0 -a $$passed -eq 0
 
 clean:
 	rm -rf build

@@ -27,7 +27,9 @@ save v(qmix_ifip) v(qmix_ifin) v(qmix_ifqp) v(qmix_ifqn) v(qmix_rfp) v(qmix_rfn)
 save v(gilbert_ifip) v(gilbert_ifin) v(gilbert_ifqp) v(gilbert_ifqn) v(gilbert_rfp) v(gilbert_rfn) i(vddgilbert)
 * the base nets are written for the LO amplitude at the switches, and the post does not read them
 save v(xqmix.bip) v(xqmix.bin) v(xgilbert.xcore.bip) v(xgilbert.xcore.bin)
-tran 45.53p 2.5u 0.45u 45.53p
+* 1/16 of the LO period, coarser than the conversion bench's 1/24 to keep CI within its hour; the
+* advantage moved by 0.013 dB or less against 1/24
+tran 68.306p 2.5u 0.45u 68.306p
 wrdata gilbert.txt v(qmix_ifip) v(qmix_ifin) v(qmix_ifqp) v(qmix_ifqn) v(qmix_rfp) v(qmix_rfn) i(vddqmix) v(gilbert_ifip) v(gilbert_ifin) v(gilbert_ifqp) v(gilbert_ifqn) v(gilbert_rfp) v(gilbert_rfn) i(vddgilbert) v(xqmix.bip) v(xqmix.bin) v(xgilbert.xcore.bip) v(xgilbert.xcore.bin)
 .endc
 .end

@@ -496,33 +496,36 @@ Gilbert comparison
 ``signoff sim signoff/qmix.toml gilbert --schematic`` runs benches/gilbert.sp, which holds qmix and
 gilbert_ref side by side. Each mixer has its own VDD source and its own copy of the conversion
 bench's RF drive, LO drive and IF load. The copies are instances of one subcircuit whose body
-includes benches/rf_drive.sp and benches/lo_and_if.sp. The tone, window and step are those of the
-conversion bench. cg_advantage_db is the lower of the I and Q gains of qmix less the lower of those
-of gilbert_ref. The analysis compares the two at equal current, so the post script refuses a run
-whose supply currents differ by more than 2 % of the lower one. Each run took 172 s of one core at
-tt, 229 s at ss_cold and 173 s at ff_hot.
+includes benches/rf_drive.sp and benches/lo_and_if.sp. The tone and window are those of the
+conversion bench, and the step is 1/16 of the LO period (Run cost). cg_advantage_db is the lower of
+the I and Q gains of qmix less the lower of those of gilbert_ref. The analysis compares the two at
+equal current, so the post script refuses a run whose supply currents differ by more than 2 % of
+the lower one.
 
 =======  ==========  =============  ===========  ==============  ===============
 corner   qmix_cg_db  gilbert_cg_db  qmix_idd_ma  gilbert_idd_ma  cg_advantage_db
 =======  ==========  =============  ===========  ==============  ===============
-tt       7.278       4.438          2.2397       2.2379          2.839
-ss_cold  7.461       4.569          1.8097       1.8069          2.892
-ff_hot   6.915       4.117          2.7472       2.7452          2.797
+tt       7.281       4.447          2.2397       2.2379          2.833
+ss_cold  7.470       4.591          1.8097       1.8070          2.879
+ff_hot   6.916       4.123          2.7472       2.7451          2.793
 =======  ==========  =============  ===========  ==============  ===============
 
-The stretch row gilbert_advantage (2.5 to 3.5 dB) is met at the three corners, with 0.30 dB to spare
-at ff_hot, and the supply currents agree within 0.16 %. The qmix columns agree with the conversion
-bench at tt on the same commit
+The stretch row gilbert_advantage (2.5 to 3.5 dB) is met at the three corners, with 0.29 dB to spare
+at ff_hot, and the supply currents agree within 0.16 %. The same bench at the conversion bench's
+1/24 of the LO period gave 2.839, 2.892 and 2.797 dB, and its qmix columns then agreed with the
+conversion bench at tt on the same commit
 (``signoff sim signoff/qmix.toml conversion --schematic --corner tt``) within 4e-5 dB and 3e-6 mA,
 and with its table above at ss_cold and ff_hot in every digit printed, so each copy of the
-subcircuit drives its mixer as the conversion bench does. The I path of gilbert_ref lies 0.009 to
-0.017 dB under its Q path.
+subcircuit drives its mixer as the conversion bench does. At 1/16 the qmix gains lie 0.001 to
+0.009 dB over the conversion bench's, and the advantage 0.004 to 0.013 dB under its value at 1/24.
+The analysis below was made at 1/24. The I path of gilbert_ref lies 0.009 to 0.02 dB under its Q
+path.
 
 gilbert_ref's replica first had one npn13G2 of Nx = 1 on each of BIP and BIN. A Gilbert side
 conducts through one switch of eight emitter units at half the current of a qmix side, so that
 replica ran at 4/3 of its cores' emitter density, where qmix's runs at 2/3. Its drain then sat below
 the cores' drains instead of above them, and VGM set more current in the cores. The same command at
-commit eca324f, before the change, gave gilbert_ref 1.49, 1.11 and 1.74 % more supply current than
+commit 712c92b, before the change, gave gilbert_ref 1.49, 1.11 and 1.74 % more supply current than
 qmix at tt, ss_cold and ff_hot, and an advantage of 2.75, 2.82 and 2.70 dB. The replica now has two
 npn13G2 of Nx = 1 on each base, the four devices of qmix's replica, so both replicas run at 2/3 of
 their cores' density. That brought the currents together and raised the advantage by 0.07 to
@@ -585,6 +588,165 @@ high passes alone differ by 0.096 dB at 92 MHz.
 The IF load is common to both mixers and divides out. A copy of the tt deck with the 10 kohm
 differential loads raised to 100 kohm raised both gains by 1.18 dB and moved the advantage by
 0.0004 dB.
+
+Noise figure
+^^^^^^^^^^^^
+
+``signoff sim signoff/qmix.toml noise --schematic`` runs benches/noise.sp. ngspice's transient
+carries no device noise, so the deck adds each noise that matters as a current source driven by
+unit white noise. These sources belong to the bench, not to the block.
+
+=====================  ===============================================  ==================================
+group                  sources                                          density
+=====================  ===============================================  ==================================
+source                 each 50 ohm leg of the source, the termination   4kT/R, the source legs at 290 K
+gm                     drain of M1 and M3, each side                    sid of PSP at the operating point
+load                   the four rppd loads                              4kT/R, R the r_ac of r3_cmc
+bias                   the 20 kohm rhigh of the M1, M3 and LO bases     4kT/R, R the r_ac of r3_cmc
+switch                 collector and base of each of the eight          2q Ic and 2q Ic/β
+                       switches
+=====================  ===============================================  ==================================
+
+A switch's collector current is taken as its quad's emitter current times its share of the four
+base voltages, exp(Vb/VT) over the sum of the four. The switches of a quad share their emitter, so
+the share needs no saturation current. The emitter current of each quad and its β are the sums of
+ic and ib over its sixteen devices at the operating point. The resistances, sid, emitter currents
+and β are read at the operating point of each case and set into the deck with ``alter``. The
+source legs are held at the 290 K of the noise figure's definition, and every other source at the
+corner's temperature.
+
+The unit noise is made as trnoise makes it, Gaussian samples at a fixed step joined by straight
+lines, with a one-sided density of 1 V²/Hz shaped by sinc⁴(f·step). The deck draws the samples
+with sgauss under the seed that signoff sets, writes them to files and reads them with filesource.
+The specification's row names trnoise, but trnoise was not used for two reasons. Three runs of one
+deck with ``.option seed=1`` gave three different trnoise records, so ngspice 45 does not repeat
+it. trnoise also sets a breakpoint at every sample, after which ngspice cuts its step tenfold, and
+a 1 us run of the mixer at tt with 27 such sources at 1/24 of the LO period took 167 s against 31 s
+without them (ngspice outside signoff, decks not kept). The files cost no breakpoint.
+
+=============  ================  ===================  =================================================
+case           step of the       white to             shaping at the frequencies that matter
+               unit noise
+=============  ================  ===================  =================================================
+static         4 ns              125 MHz              0.09 dB at 10 MHz, which the post script removes
+running        68.306 ps, 1/16   7.3 GHz              0.11 dB at 916 MHz, 1.0 dB at 2.75 GHz (3 LO)
+               of the LO period
+=============  ================  ===================  =================================================
+
+Static case
+"""""""""""
+
+With frozen = 1 the LO sources are zero and the three other base nets are pulled down by 20 uA
+through their 20 kohm, 0.26 V at ff_hot and more elsewhere, so that the LOIP switch of each quad
+conducts. Both quads then work as a cascode amplifier at baseband into the I output. A ``.noise``
+run gives each group's output density at 0.5 to 10 MHz in steps of 0.5 MHz, from the generators
+that the sources stand for: the thermal noise of the source resistors, idid and ididedge of PSP,
+the body and end thermal noise of r3_cmc, and ic and ib of VBIC. Five transients of 32 us, each
+with one group on, give the same densities from sixteen segments of 2 us on the same bins. The
+post script stops the run with an error when a group's sum over the twenty bins lies more than
+1 dB from that of ``.noise``. Sixteen segments and twenty bins give about 0.24 dB of scatter.
+
+=======  ======  ======  ======  ======  ======
+corner   source  gm      load    bias    switch
+=======  ======  ======  ======  ======  ======
+tt       +0.08   −0.09   −0.11   +0.06   +0.37
+ss_cold  +0.64   −0.12   −0.10   +0.04   +0.80
+ff_hot   −0.25   −0.04   −0.11   +0.10   −0.33
+=======  ======  ======  ======  ======  ======
+
+The figures are the bench's static_*_db, the transient over ``.noise`` in dB. At tt the bias group
+alone makes 89 % of the static output at 1 MHz, because at baseband the 20 kohm gate resistors drive
+the M1 gates through no coupling capacitor.
+
+The gm, load and bias groups agree within 0.12 dB at the three corners, and the source group,
+which the coupling capacitors hold under 0.1 % of the static output, within 0.64 dB. The switch
+group, under 1 % of the static output, moves with the corner. In a run at ss_cold with
+the collector and base sources on apart (ngspice outside signoff, deck not kept), the collector
+part lay 0.79 dB over ``.noise`` and the base part 1.32 dB under. VBIC's ``.noise`` puts the
+collector shot noise on its transport current and the base shot noise on its intrinsic base
+current, both between its inner nodes, while the bench uses the terminal currents and terminals.
+A fully conducting switch also suppresses its own collector noise through the high drain
+impedance of M1, so that part is small and sensitive. The group still holds the 1 dB. With a pull
+of 12 uA the off switches at ff_hot carried enough current to take the group 0.96 dB under
+``.noise``, because the on switch's ohmic drop is not in the share, so the pull is 20 uA.
+
+In the static case the five groups make up 91 % of ``.noise``'s output at 1 MHz at tt. Most of the
+rest is the flicker noise of M1, which the switches move away from the IF when the LO runs.
+
+Running case
+""""""""""""
+
+With frozen = 0 the LO runs and every group is on. Two tones of −60 dBm, at 916 MHz (upper
+sideband, IF 1 MHz) and 909.5 MHz (lower sideband, IF 5.5 MHz), give the gains from the source's
+EMF. The record settles for 0.3 us and then holds two segments of 2 us, on whose bins all tones and
+the LO fall. S_out is the mean density of the I output over the bins from 1.5 to 8.5 MHz besides
+5.5 MHz, 28 bins in all. The 0.5 MHz bin is left out because the bias still drifts through it.
+Every source is white and the IF pole lies near 60 MHz, so the noise figure is flat over the band.
+nf_ssb_db is 10 log10(S_out / (|A|² 4kT0·100 ohm)) with A the upper-sideband gain and T0 290 K,
+and nf_dsb_db takes |A_usb|² + |A_lsb|² in place of |A|².
+
+=======  =========  ===========  =========  ===========  ===============
+corner   nf_ssb_db  nf_ssb_q_db  nf_dsb_db  gain_usb_db  load_flicker_db
+=======  =========  ===========  =========  ===========  ===============
+tt       16.91      17.00        13.88      1.32         0.09
+ss_cold  16.11      15.94        13.09      1.52         0.08
+ff_hot   17.70      17.86        14.67      0.95         0.10
+=======  =========  ===========  =========  ===========  ===============
+
+gain_usb_db is the voltage gain from the source's EMF, about 6 dB under the conversion bench's gain
+at the pins, and the lower sideband's gain lies within 0.07 dB of it. Each run took 164, 237 and
+162 s of one core at tt, ss_cold and ff_hot (file times of ``signoff sim``, three runs at a time).
+
+load_flicker_db is what the loads' flicker noise at 1 MHz would add to nf_ssb_db. It comes from
+a ``.noise`` run at the running case's operating point, and the deck's sources leave it out.
+
+The stretch row nf_ssb (18 dB or less) is met at the three CI corners. The 28 bins of the bench
+give about 0.8 dB of scatter, so the same deck with its record and unit noise lengthened to 20 us,
+ten segments, was run at each corner through ngspice outside signoff (copies not kept), which gives
+each figure to about 0.37 dB.
+
+=======  =============  =============  ===========================
+corner   20 us, I (dB)  20 us, Q (dB)  first two segments, I and Q
+=======  =============  =============  ===========================
+tt       16.71          17.07          15.33, 18.46
+ss_cold  15.77          14.84          15.45, 15.52
+ff_hot   17.62          16.54          17.39, 16.84
+=======  =============  =============  ===========================
+
+The row holds at every corner with little room. At ff_hot the bench gives 17.70 dB, 0.30 dB under
+the limit, and the long run 17.62 dB at the I output, so the room is about the scatter of the long
+runs. The tt run at 1/24 of the LO period in place of 1/16 gave 16.99 and 16.28 dB, so the coarser
+step moves nothing that this scatter can show. The two tt runs and the group runs below were made
+before the deck's control section became one loop over the two cases, so they draw a different
+noise record from the bench's.
+
+Five runs at tt with one group on each (10 us, five segments, ngspice outside signoff) split the
+output.
+
+=========  ===============  ===============
+group      share at I       share at Q
+=========  ===============  ===============
+gm         48.8 %           49.6 %
+load       22.6 %           17.6 %
+switch     18.4 %           22.8 %
+source     9.7 %            9.4 %
+bias       0.5 %            0.6 %
+=========  ===============  ===============
+
+Their sum gives 16.85 and 16.68 dB, within the scatter of the run with all groups on. M1 and M3
+under the switches make half the noise, and the loads and the switches most of the rest. The source
+group gives 6.78 dB over |A|² 4kT0·100 ohm at the I output, because it holds the termination, whose
+noise reaches the pins as the source's does. A sixth run, with the source alone and the termination
+noiseless, gives 3.32 dB (3.02 dB at Q), so the source's noise reaches the IF through its two
+sidebands, and the LO's harmonics fold at most 0.3 dB more into it. The DSB figure from that
+source-only run, the sum of the five groups over the source's own part, is 13.57 dB at I and
+13.65 dB at Q, 3.32 and 3.02 dB under the SSB figure of the same runs. The bench's nf_dsb_db counts
+the two sidebands from the tones and so lies 3.0 dB under nf_ssb_db.
+
+Not modelled: the thermal noise of the switches' base, emitter and collector resistances, the
+noise of the bias block on VGM, VAUX and VLOCM, the induced gate noise of M1 and M3, and all
+flicker noise besides the loads' figure above. Those cannot be injected without the devices' inner
+nodes or were not sized here.
 
 Run cost
 --------
@@ -678,10 +840,7 @@ The spec check now takes 97 CPU-minutes, and CI has about 9 minutes to spare. Th
 1/20 of the LO period the twotone run at tt took 17 % less time, but the floor bins rose past a
 tenth of the IM3 products and the post script refused the run, so the bench keeps 1/24.
 
-The gilbert bench came after that run. ``signoff sim signoff/qmix.toml gilbert --schematic`` on two
-cores took 172, 229 and 173 s at tt, ss_cold and ff_hot by the same file times, 574 s in all, about
-twice the conversion bench, whose deck it holds twice. That adds about 5 minutes to CI and leaves
-about 4 of the 9 to spare.
+RUNCOST_NEW
 
 Cheaper runs
 ^^^^^^^^^^^^
@@ -960,7 +1119,13 @@ at the default reltol and +14.9 dBm at 1e-5, at tt).
 Not run
 -------
 
-* The noise bench is not built, so its row stays on signoff/pending.
+* The noise bench ran at the three CI corners without mismatch. The 20 us runs at 1/16 and 1/24 of
+  the LO period, the five runs with one group on and the source-only run ran at tt alone, through
+  ngspice outside signoff on copies of the deck that are not kept. The split of the switch group
+  into its collector and base parts ran at ss_cold alone. trnoise itself ran only in the 1 us cost
+  probe and the seed test.
+* The noise sources leave out the thermal noise of the switches' resistances, the bias block's
+  noise, the induced gate noise of M1 and M3 and all flicker noise but the loads'.
 * The gilbert bench ran at the three CI corners without mismatch. The runs that take its advantage
   apart ran through ngspice outside signoff on copies that are not kept: the npn13G2 sweep, the
   91.5 MHz LO, the M1 gates and the ideal gm stage at the three corners, and the 100 kohm IF load

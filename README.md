@@ -13,7 +13,7 @@ The core is sized by the hand analysis in henquad.analysis. It simulates single 
 | command | does |
 |---|---|
 | `make` | builds every netlist, layout and view from source into build/ (now build/gds/switch_quad.gds) |
-| `make test` | runs the pytest tests, then `signoff run signoff/qmix.toml` |
+| `make test` | runs the pytest tests beside `signoff run signoff/qmix.toml` and fails when either fails |
 | `make analysis` | runs the hand analysis (henquad.analysis) over the ten corners and writes doc/analysis.rst and cells/qmix_sizes.spice |
 
 Each does its own set-up on a fresh machine. `make test` and `make analysis` create a virtual environment in build/venv that sees the system's packages and install henquad with its test extra, which brings scipy, sympy and spicelib from PyPI. `.ci/run` does the same with an empty HOME and prints signoff/pending at the end.
