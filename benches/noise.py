@@ -7,7 +7,6 @@ import numpy as np
 from henquad import measure
 
 # the deck's tones: the upper sideband at a 1 MHz IF, the lower at 5.5 MHz
-LO_FREQUENCY = 915e6
 USB, LSB = 916e6, 909.5e6
 USB_IF, LSB_IF = 1e6, 5.5e6
 
@@ -51,7 +50,7 @@ def static_group(folder, noise, group):
     measured = 0.0
     for frequency in frequencies[inside]:
         index = int(round(frequency * SEGMENT))
-        if abs(bins[index] - frequency) > 1e-6 * frequency:
+        if index >= len(bins) or abs(bins[index] - frequency) > 1e-6 * frequency:
             raise measure.MeasureError(f"{noise.path}: .noise frequency {frequency:g} Hz is not a bin of the record")
         measured += shaped[index]
     return measure.agree_db(measured, float(expected[inside].sum()), STATIC_WITHIN_DB,

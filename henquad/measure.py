@@ -230,7 +230,10 @@ def noise_figure(density, gain, resistance, temperature=NOISE_TEMPERATURE):
 
 def agree_db(measured, expected, within_db, what):
     """10 log10(measured / expected), which must lie within within_db of zero."""
-    ratio = db10(measured / expected) if _real(expected) and expected > 0 else db10(float("nan"))
+    for name, value in (("measured", measured), ("expected", expected)):
+        if not (_real(value) and value > 0):
+            raise MeasureError(f"{what}: the {name} value {value} is not a positive finite number")
+    ratio = db10(measured / expected)
     if abs(ratio) > within_db:
         raise MeasureError(f"{what}: {ratio:+.2f} dB apart, more than {within_db} dB")
     return ratio

@@ -487,3 +487,9 @@ def test_agree_db_refuses_just_past_a_db_in_both_senses(measured, expected):
 @pytest.mark.parametrize("measured, expected", [(1.0, 1.25), (1.25, 1.0)])
 def test_agree_db_accepts_just_inside_a_db(measured, expected):
     assert abs(agree_db(measured, expected, 1.0, "group")) < 1.0
+
+
+@pytest.mark.parametrize("measured, expected", [(0.0, 1.0), (1.0, 0.0), (1.0, float("nan"))])
+def test_agree_db_refuses_what_is_not_positive(measured, expected):
+    with pytest.raises(MeasureError, match="not a positive"):
+        agree_db(measured, expected, 1.0, "group")
