@@ -682,8 +682,8 @@ EMF. The record settles for 0.3 us and then holds two segments of 2 us, on whose
 the LO fall. S_out is the mean density of the I output over the bins from 1.5 to 8.5 MHz besides
 5.5 MHz, 28 bins in all. The 0.5 MHz bin is left out because the bias still drifts through it.
 Every source is white and the IF pole lies near 60 MHz, so the noise figure is flat over the band.
-nf_ssb_db is 10 log10(S_out / (|A|² 4kT0·100 ohm)) with A the upper-sideband gain and T0 290 K,
-and nf_dsb_db takes |A_usb|² + |A_lsb|² in place of |A|².
+nf_ssb_db is 10 log10(S_out / (A² 4kT0·100 ohm)) with A the magnitude of the upper-sideband gain and T0 290 K,
+and nf_dsb_db takes A_usb² + A_lsb² in place of A².
 
 =======  =========  ===========  =========  ===========  ===============
 corner   nf_ssb_db  nf_ssb_q_db  nf_dsb_db  gain_usb_db  load_flicker_db
@@ -735,7 +735,7 @@ bias       0.5 %            0.6 %
 
 Their sum gives 16.85 and 16.68 dB, within the scatter of the run with all groups on. M1 and M3
 under the switches make half the noise, and the loads and the switches most of the rest. The source
-group gives 6.78 dB over |A|² 4kT0·100 ohm at the I output, because it holds the termination, whose
+group gives 6.78 dB over A² 4kT0·100 ohm at the I output, because it holds the termination, whose
 noise reaches the pins as the source's does. A sixth run, with the source alone and the termination
 noiseless, gives 3.32 dB (3.02 dB at Q), so the source's noise reaches the IF through its two
 sidebands, and the LO's harmonics fold at most 0.3 dB more into it. The DSB figure from that
@@ -840,7 +840,36 @@ The spec check now takes 97 CPU-minutes, and CI has about 9 minutes to spare. Th
 1/20 of the LO period the twotone run at tt took 17 % less time, but the floor bins rose past a
 tenth of the IM3 products and the post script refused the run, so the bench keeps 1/24.
 
-RUNCOST_NEW
+The gilbert and noise benches came after that run. ``.ci/run`` on a clean clone of commit 376428e,
+held to two cores with an empty HOME and nothing else running, took 58 min 46 s (3,526 s), of which
+the spec check took 3,508 s and DRC 17 s. ``make test`` now runs pytest beside the spec check, where
+it took 181 s, and the conversion runs beside it ran slower. The bench runs, from the file times as
+above:
+
+===========  ========================  ===
+bench        runs                      s
+===========  ========================  ===
+conversion   tt, ss_cold, ff_hot       131, 151, 91
+gilbert      tt, ss_cold, ff_hot       150, 195, 135
+noise        tt, ss_cold, ff_hot       170, 251, 171
+twotone      tt, ss_cold, ff_hot       648, 840, 662
+compression  tt, ss_cold, ff_hot       151, 210, 153
+iip2         8 samples at tt           760 in all
+imbalance    tt, ss_cold, ff_hot       39, 51, 39
+imbalance    40 samples at tt          1,644 in all
+wake         tt, ss_cold, ff_hot       88, 110, 93
+powerdown    tt, ss_cold, ff_hot       7, 8, 7
+every run                              6,955
+===========  ========================  ===
+
+The same command on commit 1f0cf2e, with the gilbert bench at 1/24 of the LO period and pytest
+before the spec check, took 59 min 2 s, the gilbert runs 587 s in all. CI now has about one minute
+to spare, so the next bench or fault in CI needs a saving first. The gilbert bench runs at 1/16 of
+the LO period, which moved its advantage by 0.013 dB or less (Gilbert comparison). At 1/12 it
+moved by 0.08 to 0.11 dB (``signoff sim signoff/qmix.toml gilbert --schematic``) and was not taken.
+The noise bench's static transients at 16 us with forty bins to 20 MHz took the gm group to
+−0.78 to −0.86 dB and the switch group at ss_cold to +0.93 dB, against the 1 dB of the check, and
+were not taken.
 
 Cheaper runs
 ^^^^^^^^^^^^
@@ -1064,21 +1093,14 @@ to the nets and no nodes. That factor is assumed and must be measured when the l
      - runs
      - CPU-minutes
    * - spec check as it stands
-     - measured at commit 50d1dcb above, with the twotone, compression and iip2 benches
-     - 97
-   * - noise
-     - three corners, 0.5 us settling and 10 us of trnoise, with 1.3 times the cost for the added
-       noise sources
-     - 26
-   * - gilbert
-     - three corners, two mixers in one deck for the conversion bench's 2.5 us
-     - 9
+     - measured at commit 376428e above, with the gilbert and noise benches
+     - 116
    * - wake with the power-down edge
      - 1 us more at each corner
      - 2
    * - every bench on the extracted netlist
-     - 0.2 times the 134 CPU-minutes above
-     - 27
+     - 0.2 times the 118 CPU-minutes above
+     - 24
    * - faults that simulate, on the extracted netlist
      - npn_half_emitter and switch_half_area (iq_amplitude_corners, three imbalance runs, 2 each),
        wake_cap_tenfold and pd_pull_reversed (wake_time and hbt_vce, three wake runs with the edge,
@@ -1103,14 +1125,14 @@ to the nets and no nodes. That factor is assumed and must be measured when the l
      - 3
    * - total
      -
-     - 223
+     - 204
 
-The plan does not fit. 223 CPU-minutes are about 112 minutes on two cores, 52 minutes past the 60
-that CI allows, and the spec check alone on the extracted netlist (161 CPU-minutes) is past the
-120 CPU-minutes that two cores give in an hour. The largest parts are the twotone runs (35
-CPU-minutes, 42 extracted), the 43 imbalance runs (29, 35 extracted) and the noise bench (26, 31
-extracted). The fault mgtr_aux_removed would have added 35 CPU-minutes, 42 extracted, for a fault
-that no row catches, so it runs only with ``--release``. No other change within the bounds of the
+The plan does not fit. 204 CPU-minutes are about 102 minutes on two cores, 42 minutes past the 60
+that CI allows, and the spec check alone on the extracted netlist (139 CPU-minutes) is past the
+120 CPU-minutes that two cores give in an hour. The largest parts are the twotone runs (36
+CPU-minutes, 43 extracted), the 43 imbalance runs (30, 35 extracted) and the noise and gilbert
+benches (10 and 8, 12 and 10 extracted). The fault mgtr_aux_removed would have added 35
+CPU-minutes, 42 extracted, for a fault that no row catches, so it runs only with ``--release``. No other change within the bounds of the
 study above was found that saves more than a few percent: a reltol of 2e-3 took 1 to 2 % fewer
 iterations (conversion at the three corners, imbalance at tt and ss_cold, all within the bounds)
 and was not taken, because the twotone figures move with the tolerance (the plan gives +13.7 dBm
