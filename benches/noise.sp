@@ -36,7 +36,7 @@ RAC ac 0 1k
 
 * unit white noise, 1 V^2/Hz, read from the files that the control section writes. trnoise is not
 * used, because ngspice 45 does not repeat it under a seed and puts a breakpoint at every sample,
-* which took five times the time points
+* which took 4.4 times the time points in a test with one source
 AUNITA %v([u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18]) unita
 AUNITB %v([u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 u32 u33 u34 u35]) unitb
 .model unita filesource (file="unit_a.txt" amploffset=[0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]

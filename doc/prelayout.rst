@@ -628,7 +628,7 @@ without them (ngspice outside signoff, decks not kept). The files cost no breakp
 case           step of the       white to             shaping at the frequencies that matter
                unit noise
 =============  ================  ===================  =================================================
-static         4 ns              125 MHz              0.09 dB at 10 MHz, which the post script removes
+static         4 ns              125 MHz              0.05 dB at 10 MHz, which the post script removes
 running        68.306 ps, 1/16   7.3 GHz              0.11 dB at 916 MHz, 1.0 dB at 2.75 GHz (3 LO)
                of the LO period
 =============  ================  ===================  =================================================
@@ -863,8 +863,9 @@ every run                              6,955
 ===========  ========================  ===
 
 The same command on commit 1f0cf2e, with the gilbert bench at 1/24 of the LO period and pytest
-before the spec check, took 59 min 2 s, the gilbert runs 587 s in all. CI now has about one minute
-to spare, so the next bench or fault in CI needs a saving first. The gilbert bench runs at 1/16 of
+before the spec check, took 59 min 2 s, the gilbert runs 587 s in all. A third run, on commit b08f8e3, took 63 min 30 s
+(3,810 s, the twotone runs 2,461 s against 2,150 s), past the hour, so the spread from run to run is
+larger than the margin and a saving must come before anything else is added. The gilbert bench runs at 1/16 of
 the LO period, which moved its advantage by 0.013 dB or less (Gilbert comparison). At 1/12 it
 moved by 0.08 to 0.11 dB (``signoff sim signoff/qmix.toml gilbert --schematic``) and was not taken.
 The noise bench's static transients at 16 us with forty bins to 20 MHz took the gm group to
