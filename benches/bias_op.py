@@ -16,17 +16,20 @@ def main(folder):
     def mean(name):
         return measure.mean(time, waves[name], START, STOP)
 
-    # M1 and M3 against the reference current scaled to their widths, since the reference sits at M1's density
+    # M1 against the reference current scaled to its width, since the reference sits at M1's density
     figures = {}
     reference = mean("i_ref")
-    design = {"m1": reference * values["m1_w"] / values["ref_w"]}
-    design["m3"] = design["m1"] * values["i_m3"] / values["i_m1"]
-    for device in ("m1", "m3"):
-        deviation = [100 * (mean(f"i_{device}{side}") / design[device] - 1) for side in "pn"]
-        figures[f"{device}_error_pct"] = max(deviation, key=abs)
-        figures[f"i_{device}_ua"] = 1e6 * mean(f"i_{device}p")
-        figures[f"i_{device}_design_ua"] = 1e6 * design[device]
+    design = reference * values["m1_w"] / values["ref_w"]
+    deviation = [100 * (mean(f"i_m1{side}") / design - 1) for side in "pn"]
+    figures["m1_error_pct"] = max(deviation, key=abs)
+    figures["i_m1_ua"] = 1e6 * mean("i_m1p")
+    figures["i_m1_design_ua"] = 1e6 * design
+    figures["i_m3_ua"] = 1e6 * mean("i_m3p")
     figures["i_ref_ua"] = 1e6 * reference
+
+    # VAUX over VGM against the fraction that the analysis drew
+    ratio = mean("v(xdut.vaux)") / mean("v(xdut.vgm)")
+    figures["vaux_law_error_pct"] = 100 * (ratio / (values["vaux_tt"] / values["vgm_tt"]) - 1)
 
     vlocm = mean("v(xdut.vlocm)")
     figures |= {

@@ -5,7 +5,7 @@
 
 .subckt gilbert_ref VDD VSS PD RFP RFN LOIP LOQP LOIN LOQN IFIP IFIN IFQP IFQN
 XCORE VDD VSS RFP RFN LOIP LOQP LOIN LOQN IFIP IFIN IFQP IFQN VGM VAUX VLOCM RC RD gilbert_core
-XBIAS VDD VSS PD VGM VAUX VLOCM RC RD qmix_bias
+XBIAS VDD VSS PD VGM VAUX VLOCM RC qmix_bias
 .ends gilbert_ref
 
 .subckt gilbert_core VDD VSS RFP RFN LOIP LOQP LOIN LOQN IFIP IFIN IFQP IFQN VGM VAUX VLOCM RC RD
@@ -37,7 +37,6 @@ XRBQN VLOCM BQN VSS rhigh w=0.5u l={rbase_l}
 * two npn13G2 of Nx = 1 on each base, so that the replica's switch runs at 2/3 of the core's emitter
 * density, as qmix's does, and its drain sits as far above the core's
 XM1R RD RC VSS VSS sg13_lv_nmos w={m1_w/m1_ng} l={m_l} ng=1
-XM3R RD VAUX VSS VSS sg13_lv_nmos w={m3_w/m3_ng} l={m_l} ng=1
 XQRA RC BIP RD VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQRB RC BIP RD VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQRC RC BIN RD VSS npn13G2 Nx=1 le=0.9u we=0.07u

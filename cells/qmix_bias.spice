@@ -1,6 +1,6 @@
-* qmix_bias: constant-gm reference, start-up, VGM and VAUX servos on the core's replica, VLOCM, power-down
+* qmix_bias: constant-gm reference, start-up, the VGM servo on the core's replica, VAUX from VGM, VLOCM, power-down
 
-.subckt qmix_bias VDD VSS PD VGM VAUX VLOCM RC RD
+.subckt qmix_bias VDD VSS PD VGM VAUX VLOCM RC
 * power-down inverter
 XMIP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMIN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -27,19 +27,17 @@ XMCB1 PC PC VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=1
 XMCB2 PC NA VSS VSS sg13_lv_nmos w=0.15u l=0.25u ng=1
 
 * VGM: mirrored current into the replica's collectors, whose voltage drives the replica gate
-XMRC1 RCS PG VDD VDD sg13_lv_pmos w=120u l=0.5u ng=30
-XMRC2 RC PC RCS VDD sg13_lv_pmos w=120u l=0.5u ng=30
+XMRC1 RCS PG VDD VDD sg13_lv_pmos w=112u l=0.5u ng=28
+XMRC2 RC PC RCS VDD sg13_lv_pmos w=112u l=0.5u ng=28
 XCRC RC VSS cap_cmim w=10u l=10u
 XRW RC VGM VSS rhigh w=0.5u l={rwake_l}
 XCW VGM VSS cap_cmim w={cwake_side} l={cwake_side}
 
-* VAUX: M3 copy at the auxiliary density, its drain servoed to the replica drain
-XMA1 XS PG VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
-XMA2 X PC XS VDD sg13_lv_pmos w=8u l=0.5u ng=2
-XM3S X VAUX VSS VSS sg13_lv_nmos w={m3_w/m3_ng} l={m_l} ng=1
-XRRD RD RDF VSS rhigh w=0.5u l={rbase_l}
-XCRD RDF VSS cap_cmim w={crf3_side} l={crf3_side}
-XAAX VDD VSS X RDF VAUX PG ota_p
+* VAUX: a fixed fraction of VGM, from an rhigh divider on RC, which carries VGM's DC level. M3's gate then
+* follows M1's threshold and sits deeper in weak inversion at the cold corners, where its g3 per current
+* is largest. The divider takes under 1 % of the replica's current.
+XRVT RC VAUX VSS rhigh w=0.5u l={vdiv_top_l}
+XRVB VAUX VSS VSS rhigh w=0.5u l={vdiv_bottom_l}
 XCVA VAUX VSS cap_cmim w={crf1_side} l={crf1_side}
 
 * VLOCM: Vbe plus an rppd drop, from a PMOS pass device in a loop so that it can sit close to VDD
@@ -71,11 +69,3 @@ XMB OUT INN T VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XMLA A A VDD VDD sg13_lv_pmos w=3u l=0.5u
 XMLB OUT A VDD VDD sg13_lv_pmos w=3u l=0.5u
 .ends ota_n
-
-.subckt ota_p VDD VSS INP INN OUT BIAS
-XMT T BIAS VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
-XMA A INP T VDD sg13_lv_pmos w=4u l=0.5u ng=2
-XMB OUT INN T VDD sg13_lv_pmos w=4u l=0.5u ng=2
-XMLA A A VSS VSS sg13_lv_nmos w=0.3u l=1u
-XMLB OUT A VSS VSS sg13_lv_nmos w=0.3u l=1u
-.ends ota_p

@@ -41,9 +41,9 @@ XRBQP VLOCM BQP VSS rhigh w=0.5u l={rbase_l}
 XRBIN VLOCM BIN VSS rhigh w=0.5u l={rbase_l}
 XRBQN VLOCM BQN VSS rhigh w=0.5u l={rbase_l}
 
-* bias replica: M1 in one 2 um finger and M3 in one finger under one npn13G2 of Nx = 1 a switch
+* bias replica: one finger of M1 under one npn13G2 of Nx = 1 a switch; M3 carries 1 to 4 % of M1's
+* current and is left out, so the mirror into RC sets M1 alone
 XM1R RD RC VSS VSS sg13_lv_nmos w={m1_w/m1_ng} l={m_l} ng=1
-XM3R RD VAUX VSS VSS sg13_lv_nmos w={m3_w/m3_ng} l={m_l} ng=1
 XQRI RC BIP RD VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQRQ RC BQP RD VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQRIN RC BIN RD VSS npn13G2 Nx=1 le=0.9u we=0.07u

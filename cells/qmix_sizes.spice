@@ -5,17 +5,17 @@
 * M1 width, each side
 .param m1_ng=12
 * M1 fingers
-.param m3_w=4.8u
+.param m3_w=16u
 * M3 width, each side
-.param m3_ng=3
+.param m3_ng=8
 * M3 fingers
 .param i_m1=947.066u
 * M1 current at tt, A
-.param i_m3=17.0367u
+.param i_m3=7.38064u
 * M3 current at tt, A
 .param vgm_tt=0.6896
 * VGM at tt, V
-.param vaux_tt=0.485
+.param vaux_tt=0.3879
 * VAUX at tt, V
 .param rl_w=2u
 * rppd load width
@@ -41,3 +41,7 @@
 * reference nmos width, the smaller one
 .param ref_rs_l=22.6u
 * reference rppd source resistor length, w 2 um
+.param vdiv_top_l=129.6u
+* rhigh length from RC to VAUX, w 0.5 um
+.param vdiv_bottom_l=166.7u
+* rhigh length from VAUX to VSS, w 0.5 um

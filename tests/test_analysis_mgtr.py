@@ -289,3 +289,101 @@ def test_uniform_refuses_time_that_does_not_rise():
     time[100] = time[99]
     with pytest.raises(mgtr.MgtrError, match="do not rise"):
         mgtr.uniform(time, np.zeros(len(time)))
+
+
+# in place
+IN_PLACE_HEADER = ("corner,offset_mv,m3_w_um,pin_dbm,vgm_v,vaux_v,i_m3_ua,"
+                   + ",".join(f"{device}_{tone}_{part}" for device in ("m1", "m3") for tone in mgtr.IN_PLACE_TONES
+                              for part in ("re", "im")))
+
+
+def in_place_row(corner, offset_mv, aux_product, vgm=0.7, vaux=0.5, current_ua=10.0):
+    """M1 with tones of 1 mA and IM3 of -1 uA; M3 with tones of 10 uA and the given IM3, all in phase."""
+    tones = {"f1": 1e-3, "f2": 1e-3, "lower": -1e-6, "upper": -1e-6}
+    aux = {"f1": 1e-5, "f2": 1e-5, "lower": aux_product, "upper": aux_product}
+    values = [corner, offset_mv, 4.8, -15.0, vgm, vaux, current_ua * math.exp(offset_mv / 26)]
+    values += [part for device in (tones, aux) for tone in mgtr.IN_PLACE_TONES for part in (device[tone], 0.0)]
+    return ",".join(str(value) for value in values)
+
+
+def in_place_table(path, aux_products):
+    """Rows at -100, 0 and +100 mV for each corner, with M3's IM3 given at each offset."""
+    rows = [in_place_row(corner, offset, product) for corner, products in aux_products.items()
+            for offset, product in zip((-100, 0, 100), products)]
+    path.write_text("# test table\n" + IN_PLACE_HEADER + "\n" + "\n".join(rows) + "\n")
+    return mgtr.read_in_place(path)
+
+
+def test_phasor_iip3_by_hand():
+    main = {"f1": 1e-3, "f2": 1e-3, "lower": -1e-6, "upper": -2e-6}
+    aux = {tone: 0j for tone in mgtr.IN_PLACE_TONES}
+    assert mgtr.phasor_iip3(-15.0, main, aux, 1.0) == pytest.approx(-15.0 + 10 * math.log10(1e-3 / 2e-6))
+
+
+def test_phasor_iip3_adds_m3_by_its_scale():
+    main = {"f1": 1e-3, "f2": 1e-3, "lower": -1e-6, "upper": -1e-6}
+    aux = {"f1": 0j, "f2": 0j, "lower": 0.5e-6, "upper": 0.5e-6}
+    assert mgtr.phasor_iip3(-15.0, main, aux, 1.0) == pytest.approx(-15.0 + 10 * math.log10(1e-3 / 0.5e-6))
+    with pytest.raises(mgtr.MgtrError, match="zero"):
+        mgtr.phasor_iip3(-15.0, main, aux, 2.0)
+
+
+def test_law_scales_m3_by_width_and_takes_the_gate_from_vgm(tmp_path):
+    points = in_place_table(tmp_path / "table.csv", {name: (0.0, 0.25e-6, 0.5e-6) for name in corners.CI})
+
+    # at 5/7 of 0.7 V the gate sits at the drawn VAUX, where twice M3's IM3 halves M1's
+    found = mgtr.law(points, 9.6e-6, 5 / 7)
+    for name in corners.CI:
+        assert found.gate[name] == pytest.approx(0.5)
+        assert found.iip3[name] == pytest.approx(-15.0 + 10 * math.log10(1.02e-3 / 0.5e-6), abs=1e-6)
+
+    # at half of VGM the gate falls under the swept ones
+    with pytest.raises(mgtr.MgtrError, match="outside the swept"):
+        mgtr.law(points, 9.6e-6, 0.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_law_takes_the_highest_least_figure(tmp_path, order):
+    # twice the drawn M3 at VAUX leaves 2 % of M1's IM3 at every corner
+    points = in_place_table(tmp_path / "table.csv", {name: (0.25e-6, 0.49e-6, 0.75e-6) for name in corners.CI})
+    widths = [4.8e-6, 9.6e-6, 14.4e-6][::order]
+    ratios = [0.6, 5 / 7, 0.8][::order]
+    picked = mgtr.pick_law(points, widths, ratios)
+    assert picked.width3 == pytest.approx(9.6e-6)
+    assert picked.ratio == pytest.approx(5 / 7)
+
+
+def test_pick_law_takes_the_worst_corner(tmp_path):
+    products = {"tt": (0.25e-6, 0.49e-6, 0.75e-6), "ss_cold": (0.25e-6, 0.49e-6, 0.75e-6),
+                "ff_hot": (0.1e-6, 0.2e-6, 0.3e-6)}
+    picked = mgtr.pick_law(in_place_table(tmp_path / "table.csv", products), [9.6e-6], [5 / 7])
+    assert min(picked.iip3, key=picked.iip3.get) == "ff_hot"
+    assert picked.least == picked.iip3["ff_hot"]
+
+
+def test_read_in_place_refuses_a_missing_file(tmp_path):
+    with pytest.raises(mgtr.MgtrError, match="cannot read"):
+        mgtr.read_in_place(tmp_path / "none.csv")
+
+
+def test_read_in_place_refuses_a_garbled_row(tmp_path):
+    path = tmp_path / "table.csv"
+    in_place_table(path, {"tt": (0.0, 0.0, 0.0)})
+    path.write_text(path.read_text().replace(",-15.0,", ",minus fifteen,", 1))
+    with pytest.raises(mgtr.MgtrError, match="row 2"):
+        mgtr.read_in_place(path)
+
+
+def test_read_in_place_refuses_a_missing_column(tmp_path):
+    path = tmp_path / "table.csv"
+    in_place_table(path, {"tt": (0.0, 0.0, 0.0)})
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(",".join(line.split(",")[:-1]) for line in lines[1:]) + "\n")
+    with pytest.raises(mgtr.MgtrError, match="cannot read"):
+        mgtr.read_in_place(path)
+
+
+def test_law_refuses_a_corner_without_its_drawn_row(tmp_path):
+    points = in_place_table(tmp_path / "table.csv", {"tt": (0.0, 0.0, 0.0)})
+    with pytest.raises(mgtr.MgtrError, match="ss_cold"):
+        mgtr.law(points, 4.8e-6, 5 / 7)

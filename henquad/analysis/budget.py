@@ -34,6 +34,7 @@ class Inputs:
     load_width: float = 2e-6
     base_resistor: float = 20e3        # rhigh from VLOCM to each LO net
     wake_resistor: float = 40e3        # rhigh from the bias to VGM
+    vaux_divider: float = 960e3        # rhigh from RC to VSS, tapped at VAUX
     gate_cap_side: float = 25.8e-6     # cap_cmim from RFP or RFN to each M1 gate, 1 pF, charged from VGM too
     reference_startup: float = 0.2e-6  # reference start-up, before VGM starts to rise
     wake_target: float = 1.0e-6        # half of the wake_time limit
@@ -83,6 +84,8 @@ class Design:
     vlocm_drop: float
     wake_side: float
     notes: list = field(default_factory=list)
+    # VAUX over VGM where a divider sets VAUX; zero where M3 follows the reference at density3
+    vaux_ratio: float = 0.0
 
     @property
     def current3(self):
@@ -254,8 +257,13 @@ class Budget:
         g1_main = first * main.g1 * design.width1
         g3_main = first**3 * main.g3 * design.width1
         g1, g3 = g1_main, g3_main
+        current3 = design.current3 * ratio
         if design.width3 > 0:
-            aux = mgtr.terms_at(curves, design.density3 * ratio, room.drain_mean)
+            if design.vaux_ratio:
+                aux = mgtr.terms_at_gate(curves, design.vaux_ratio * main.vgs, room.drain_mean)
+                current3 = aux.current * design.width3
+            else:
+                aux = mgtr.terms_at(curves, design.density3 * ratio, room.drain_mean)
             g1 += second * aux.g1 * design.width3
             g3 += second**3 * aux.g3 * design.width3
         switching_value = switching_gain(inputs.lo_base, corner.temp)
@@ -268,7 +276,7 @@ class Budget:
         return Row(
             headroom=room,
             current1=design.current1 * ratio,
-            current3=design.current3 * ratio,
+            current3=current3,
             supply=2 * room.tail + bias_current(design, inputs.reference_width, ratio),
             g1=g1, switching=switching_value, gain_db=20 * math.log10(gain),
             g3_main=g3_main, g3=g3,

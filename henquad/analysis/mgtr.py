@@ -225,3 +225,149 @@ def coupling(corner, devices, folder, frequency=915e6):
             raise MgtrError(f"gate {name} couples {value:g} of the pin voltage")
         result[name] = value
     return result
+
+
+def terms_at_gate(curves, vgs, drain):
+    """Terms at a gate voltage, linear in the drain voltage between the swept ones."""
+    drains = theta.DRAINS
+    if not drains[0] - 1e-9 <= drain <= drains[-1] + 1e-9:
+        raise MgtrError(f"{curves.corner}: drain {drain:.3f} V is outside the swept {drains[0]} to {drains[-1]} V")
+    upper = min(max(int(np.searchsorted(drains, drain)), 1), len(drains) - 1)
+    lower = upper - 1
+    share = (drain - drains[lower]) / (drains[upper] - drains[lower])
+    first = theta.derivatives(curves.vgs, curves.at(drains[lower]), vgs)
+    second = theta.derivatives(curves.vgs, curves.at(drains[upper]), vgs)
+    return Terms(vgs, *((1 - share) * a + share * b for a, b in zip(first, second)))
+
+
+# In place: the channel currents of M1 and M3 in the running mixer, from studies/mgtr_in_place
+
+IN_PLACE_TONES = ("f1", "f2", "lower", "upper")
+
+
+@dataclass(frozen=True)
+class InPlace:
+    """One run of the in-place sweep: M3's gate offset from the drawn VAUX, and each device's phasors."""
+
+    corner: str
+    offset: float
+    vgm: float
+    vaux: float
+    pin_dbm: float
+    current3: float
+    width3: float
+    main: dict
+    aux: dict
+
+    @property
+    def gate3(self):
+        return self.vaux + self.offset
+
+
+def read_in_place(path):
+    """The rows of the in-place table; a missing or garbled file, or a missing column, is refused."""
+    import csv
+
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    except OSError as error:
+        raise MgtrError(f"cannot read {path}: {error}") from error
+    points = []
+    for number, row in enumerate(csv.DictReader(lines), 2):
+        try:
+            main = {tone: complex(float(row[f"m1_{tone}_re"]), float(row[f"m1_{tone}_im"])) for tone in IN_PLACE_TONES}
+            aux = {tone: complex(float(row[f"m3_{tone}_re"]), float(row[f"m3_{tone}_im"])) for tone in IN_PLACE_TONES}
+            point = InPlace(row["corner"], float(row["offset_mv"]) * 1e-3, float(row["vgm_v"]), float(row["vaux_v"]),
+                            float(row["pin_dbm"]), float(row["i_m3_ua"]) * 1e-6, float(row["m3_w_um"]) * 1e-6,
+                            main, aux)
+        except (KeyError, TypeError, ValueError) as error:
+            raise MgtrError(f"{path} row {number}: cannot read {error}") from None
+        values = [point.offset, point.vgm, point.vaux, point.pin_dbm, point.current3, point.width3]
+        values += [abs(value) for value in (*main.values(), *aux.values())]
+        if not all(math.isfinite(value) for value in values):
+            raise MgtrError(f"{path} row {number}: a value is not finite")
+        points.append(point)
+    if not points:
+        raise MgtrError(f"{path} holds no rows")
+    return points
+
+
+def phasor_iip3(pin_dbm, main, aux, scale):
+    """The lower IIP3 of the two IM3 products of M1's current plus scale times M3's, in dBm at the pins."""
+    total = {tone: main[tone] + scale * aux[tone] for tone in IN_PLACE_TONES}
+    fundamental = math.sqrt(abs(total["f1"]) * abs(total["f2"]))
+    products = [abs(total["lower"]), abs(total["upper"])]
+    if fundamental <= 0 or min(products) <= 0:
+        raise MgtrError("a tone of the in-place table is zero")
+    return min(pin_dbm + 10 * math.log10(fundamental / product) for product in products)
+
+
+def in_place_at(points, corner, gate):
+    """The corner's phasors, current and pin power at an M3 gate voltage, linear between the swept gates."""
+    rows = sorted((point for point in points if point.corner == corner), key=lambda point: point.gate3)
+    if len(rows) < 2:
+        raise MgtrError(f"the in-place table has fewer than two rows at {corner}")
+    if not rows[0].gate3 - 1e-9 <= gate <= rows[-1].gate3 + 1e-9:
+        raise MgtrError(f"{corner}: M3's gate at {gate:.3f} V is outside the swept {rows[0].gate3:.3f} to"
+                        f" {rows[-1].gate3:.3f} V")
+    upper = min(max(int(np.searchsorted([row.gate3 for row in rows], gate)), 1), len(rows) - 1)
+    low, high = rows[upper - 1], rows[upper]
+    share = (gate - low.gate3) / (high.gate3 - low.gate3)
+    mix = lambda a, b: {tone: (1 - share) * a[tone] + share * b[tone] for tone in IN_PLACE_TONES}
+    current = math.exp((1 - share) * math.log(low.current3) + share * math.log(high.current3))
+    return (1 - share) * low.pin_dbm + share * high.pin_dbm, mix(low.main, high.main), mix(low.aux, high.aux), current
+
+
+@dataclass(frozen=True)
+class Law:
+    """M3's width and VAUX as a fraction of VGM, with the in-place IIP3, gate and M3 current at each corner."""
+
+    width3: float
+    ratio: float
+    iip3: dict
+    gate: dict
+    current3: dict
+
+    @property
+    def least(self):
+        return min(self.iip3.values())
+
+
+def law(points, width3, ratio, corners=CI):
+    """The in-place figures of M3 at width3 with its gate at ratio times each corner's VGM.
+
+    The table's M3 current is scaled by width3 over the width that it was taken at, which holds while
+    M3 is small beside M1, so that the drain moves with M1 alone.
+    """
+    iip3, gate, current = {}, {}, {}
+    for corner in corners:
+        drawn = [point for point in points if point.corner == corner and point.offset == 0]
+        if len(drawn) != 1:
+            raise MgtrError(f"the in-place table has {len(drawn)} rows at {corner} without an offset, not one")
+        reference = drawn[0]
+        gate[corner] = ratio * reference.vgm
+        pin, main, aux, current3 = in_place_at(points, corner, gate[corner])
+        scale = width3 / reference.width3
+        iip3[corner] = phasor_iip3(pin, main, aux, scale)
+        current[corner] = current3 * scale
+    return Law(width3, ratio, iip3, gate, current)
+
+
+def pick_law(points, widths, ratios, corners=CI):
+    """The width and ratio whose least in-place IIP3 over the corners is highest; the narrower one on a tie."""
+    best = None
+    for width3 in sorted(widths):
+        for ratio in ratios:
+            try:
+                candidate = law(points, width3, ratio, corners)
+            except MgtrError as error:
+                if "outside the swept" in str(error):
+                    continue
+                raise
+            if best is None or candidate.least > best.least + 1e-9:
+                best = candidate
+    if best is None:
+        raise MgtrError("no width and ratio keep M3's gate within the in-place table at every corner")
+    return best
+

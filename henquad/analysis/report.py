@@ -8,6 +8,7 @@ import math
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import sympy
@@ -20,6 +21,9 @@ TONE = 0.02
 MAIN_CAP = 1e-12
 AUX_CAP = 0.5e-12
 FINGER = theta.FINGER_WIDTH
+IN_PLACE = "studies/mgtr_in_place/in_place.csv"
+LAW_WIDTHS = [FINGER * count for count in range(2, 15)]
+LAW_RATIOS = [0.5 + 0.0025 * step for step in range(81)]
 
 
 def ngspice_version():
@@ -91,16 +95,33 @@ def size_values(design, analysis, diodes, sides):
         "ref_ratio": reference.RATIO,
         "ref_w": inputs.reference_width,
         "ref_rs_l": grid(analysis.length("rppd", product / inputs.reference_width)),
+        "vdiv_top_l": grid(analysis.length("rhigh", inputs.vaux_divider * (1 - design.vaux_ratio))),
+        "vdiv_bottom_l": grid(analysis.length("rhigh", inputs.vaux_divider * design.vaux_ratio)),
     }
 
 
-def design_from(values, notes=()):
+def divider_ratio(analysis, values):
+    """VAUX over VGM that the drawn divider gives at tt."""
+    device = analysis.devices["tt"]
+    top, bottom = device.rhigh(values["vdiv_top_l"]), device.rhigh(values["vdiv_bottom_l"])
+    return bottom / (top + bottom)
+
+
+def with_law(design, chosen, analysis):
+    """The design with M3's width and the VAUX ratio of the in-place pick, M3's current from the tt curves."""
+    vaux = chosen.ratio * design.vgm
+    drain = analysis.headroom("tt", design, 1.0).drain_mean
+    aux = mgtr.terms_at_gate(analysis.curves["tt"], vaux, drain)
+    return replace(design, width3=chosen.width3, density3=aux.current, vaux=vaux, vaux_ratio=chosen.ratio)
+
+
+def design_from(values, notes=(), vaux_ratio=0.0):
     """The design the netlists will draw, from the sizes file."""
     return budget.Design(
         current1=values["i_m1"], density1=values["i_m1"] / values["m1_w"], width1=values["m1_w"],
         density3=values["i_m3"] / values["m3_w"], width3=values["m3_w"], vaux=values["vaux_tt"], vgm=values["vgm_tt"],
         load_length=values["rl_l"], load_width=values["rl_w"], instances=int(values["sw_instances"]),
-        vlocm_drop=values["vlocm_drop"], wake_side=values["cwake_side"], notes=list(notes))
+        vlocm_drop=values["vlocm_drop"], wake_side=values["cwake_side"], notes=list(notes), vaux_ratio=vaux_ratio)
 
 
 # text
@@ -147,13 +168,18 @@ def main(argv=None):
     measured = mgtr.coupling(tt, gate_networks(plan, sides, resistor), runs / "coupling_first")
     analysis.couplings = (measured["M1"], measured["M3"])
     plan, sweep = analysis.pick(worst_imbalance)
+
+    # M3's width and the VAUX ratio from the channel currents in the running mixer
+    points = mgtr.read_in_place(ROOT / IN_PLACE)
+    chosen = mgtr.pick_law(points, LAW_WIDTHS, LAW_RATIOS)
+    plan = with_law(plan, chosen, analysis)
     final_coupling = mgtr.coupling(tt, gate_networks(plan, sides, resistor), runs / "coupling_final")
 
     values = size_values(plan, analysis, diodes, sides)
     sizes_path = ROOT / args.sizes
     sizes.write(values, sizes_path)
     written = sizes.read(sizes_path)
-    design = design_from(written, plan.notes)
+    design = design_from(written, plan.notes, divider_ratio(analysis, written))
     rows = analysis.rows(design)
 
     area, load, final = imbalance_table(runs / "load_mismatch_final", design.load_length, lo_ratio)
@@ -161,12 +187,52 @@ def main(argv=None):
 
     couplings = {"assumed": assumed, "first": (measured["M1"], measured["M3"]),
                  "final": (final_coupling["M1"], final_coupling["M3"])}
+    in_place = (points, chosen, mgtr.law(points, design.width3, design.vaux_ratio))
     text = render(every, curves, laws, analysis, plan, sweep, design, written, rows, area, load, final, twotone,
-                  couplings, args)
+                  couplings, in_place, args)
     (ROOT / args.doc).write_text(text)
     print(f"wrote {args.sizes} and {args.doc}")
     for note in design.notes:
         print("note:", note)
+
+
+def in_place_section(in_place, ci):
+    points, chosen, drawn = in_place
+    out = [section("MGTR in place", "^")]
+    width = points[0].width3
+    out.append(
+        f"The g3 taken from DC curves at a held drain does not describe M1 and M3 in the mixer, because the drain "
+        f"rides the common emitter of the switches. studies/mgtr_in_place/run.py therefore runs the gm_iip3 bench's "
+        f"deck at the CI corners with M3 of {width * 1e6:g} um under the drawn bias, and with M3's gates moved from "
+        f"{min(point.offset for point in points) * 1e3:+.0f} to {max(point.offset for point in points) * 1e3:+.0f} mV "
+        "about it, and writes the phasors of M1's and M3's channel currents at the two tones and the two IM3 products "
+        f"to {IN_PLACE}. The in-place IIP3 of a width and a gate voltage is that of M1's phasors plus M3's scaled "
+        "by the width, taken between the swept gates. This holds while M3's current is small beside M1's, so "
+        "that the drain moves with M1 alone.\n\n")
+    best = {}
+    for name in ci:
+        drawn_bias = [point for point in points if point.corner == name and point.offset == 0][0]
+        scales = [0.25 * step for step in range(1, 41)]
+        best[name] = max(scales, key=lambda scale: mgtr.phasor_iip3(drawn_bias.pin_dbm, drawn_bias.main,
+                                                                    drawn_bias.aux, scale))
+    out.append(
+        "At the table's own gates the in-place IIP3 peaks with "
+        + ", ".join(f"{best[name]:g} times its M3 at {name}" for name in ci)
+        + ". M3's weak-inversion g3 grows as the temperature falls, so a width that cancels at one corner "
+        "over- or under-cancels at another unless the gate moves with the corner. With VAUX a fixed fraction of VGM, "
+        "M3 follows M1's threshold and moves deeper into weak inversion at the cold corners, where its g3 per "
+        "current is largest. The law thus takes two parameters, M3's width and the fraction. The pick maximises "
+        f"the least in-place IIP3 over the CI corners on a grid of whole {FINGER * 1e6:g} um fingers and fractions "
+        "of 0.0025.\n\n")
+    out.append(table(("corner", "VGM (V)", "M3 gate (V)", "M3 current (uA)", "IIP3 in place (dBm)"),
+                     [(name, drawn.gate[name] / drawn.ratio, drawn.gate[name], drawn.current3[name] * 1e6,
+                       drawn.iip3[name]) for name in ci],
+                     ("{}", "{:.3f}", "{:.3f}", "{:.1f}", "{:.1f}")))
+    out.append(
+        f"\nThe pick is M3 of {chosen.width3 * 1e6:g} um with VAUX at {chosen.ratio:.4f} of VGM, whose least "
+        f"in-place IIP3 is {chosen.least:.1f} dBm. The table is that of the drawn divider, "
+        f"{drawn.ratio:.4f} of VGM at tt. The gm_iip3 bench measures the drawn design itself.\n\n")
+    return "".join(out)
 
 
 def gate_networks(design, sides, resistor):
@@ -187,7 +253,8 @@ def _cmim_side(device, value):
     return round(high * 1e7) / 1e7
 
 
-def render(every, curves, laws, analysis, plan, sweep, design, written, rows, area, load, final, twotone, couplings, args):
+def render(every, curves, laws, analysis, plan, sweep, design, written, rows, area, load, final, twotone, couplings,
+           in_place, args):
     inputs = analysis.inputs
     ci = [name for name in CI]
     out = []
@@ -282,10 +349,9 @@ def render(every, curves, laws, analysis, plan, sweep, design, written, rows, ar
         "column of the budget table, so its density at a corner is the design density times that ratio. The g3 of M1 "
         "is negative at the three CI corners, at the lowest, mean and highest drain voltage of each over an LO period, "
         + (f"from {threshold:g} A/m up on a grid of 1 A/m. " if threshold else "at no density of the grid. ")
-        + "M3 is biased where its own g3 a metre of width peaks at tt, and its width cancels M1's g3 at tt, each "
-        "taken through its own gate coupling. At the other corners M3's density follows the reference too, because a "
-        "replica at the auxiliary density sets VAUX. The table gives every tenth density of the grid, each with its "
-        "own current, M3, VLOCM and load.\n\n")
+        + "For this density pick M3 is first biased where its own g3 a metre of width peaks at tt, with the width that "
+        "cancels M1's g3 at tt through each gate's coupling. M3's final width and bias come from the in-place runs "
+        "below. The table gives every tenth density of the grid, each with its own current, M3, VLOCM and load.\n\n")
     out.append(table(("design density (A/m)", "least gain, CI corners (dB)", "largest g3 of M1, CI corners (A/V^3/m)"),
                      [(density, gain, margin) for density, gain, margin, _ in sweep[::10] if gain is not None],
                      ("{:.0f}", "{:.2f}", "{:+.1f}")))
@@ -313,28 +379,26 @@ def render(every, curves, laws, analysis, plan, sweep, design, written, rows, ar
         "cube of the coupling, so M3 is narrower than a cancellation at equal coupling would make it.\n\n")
     out.append(table(("corner", "VGM (V)", "VAUX (V)", "g3 M1 (mA/V^3)", "g3 M1+M3 (mA/V^3)", "residual", "IIP3 M1 alone (dBm)", "IIP3 with M3 (dBm)"),
                      [(name, mgtr.terms_at(curves[name], design.density1 * rows[name].headroom.ratio, rows[name].headroom.drain_mean).vgs,
-                       mgtr.terms_at(curves[name], design.density3 * rows[name].headroom.ratio, rows[name].headroom.drain_mean).vgs,
+                       design.vaux_ratio * mgtr.terms_at(curves[name], design.density1 * rows[name].headroom.ratio, rows[name].headroom.drain_mean).vgs,
                        rows[name].g3_main * 1e3, rows[name].g3 * 1e3, rows[name].g3 / rows[name].g3_main,
                        rows[name].iip3_main_dbm, rows[name].iip3_dbm) for name in rows],
                      ("{}", "{:.3f}", "{:.3f}", "{:+.2f}", "{:+.2f}", "{:+.2f}", "{:.1f}", "{:.1f}")))
-    ss = rows["ss_cold"]
     out.append(
         "\ng3 is referred to half the differential pin voltage and taken at each corner's mean drain voltage from "
         "the headroom budget. The residual is g3 of M1 and M3 together over M1's own, so a negative residual means "
         "that M3 over-cancels and the sum is expansive. The IIP3 is referred to the 100 ohm differential "
-        "termination. At tt M3 cancels g3 to the rounding of its width, so the figure there says only that the "
-        "transconductor's third-order term is gone, and fifth-order terms, the switches and the loads will set the "
-        "mixer's IIP3, which this table does not hold. "
-        + (f"At ss_cold M3 over-cancels (residual {ss.g3 / ss.g3_main:+.2f}) and the IIP3 with M3 is "
-           f"{ss.iip3_dbm:.1f} dBm against {ss.iip3_main_dbm:.1f} dBm for M1 alone, because M3's weak-inversion g3 "
-           "grows as the temperature falls while M1's g3 there is small. " if ss.g3 / ss.g3_main < 0 else "")
-        + "\n\n")
+        "termination. M3 is taken at the width and VAUX of the in-place pick below. On these curves M3 "
+        f"over-cancels at tt (residual {rows['tt'].g3 / rows['tt'].g3_main:+.2f}), but the drain in the mixer "
+        "is not held, and the in-place runs below, not this table, set M3. The table is kept because the budget's "
+        "gain and current take M3's g1 and current from it.\n\n")
     m1_ci = min(rows[name].iip3_main_dbm for name in ci)
     out.append(
         f"M1 alone gives {m1_ci:.1f} dBm or more at the CI corners, against +2 dBm of the iip3 row, so the planted "
         "removal of M3 (mgtr_aux_removed) can fail the iip3 row only if the switches and loads cost more than "
-        f"{m1_ci - 2:.1f} dB. Against the +8 dBm stretch row the margin is {m1_ci - 8:.1f} dB. On this budget the fault "
-        "is expected to be listed with its figure rather than caught by a spec row.\n\n")
+        f"{m1_ci - 2:.1f} dB. Against the +8 dBm stretch row the margin is {m1_ci - 8:.1f} dB. No spec row is "
+        "expected to catch the fault, so the transconductor's own in-place IIP3 of +20 dBm or more, which M1 "
+        "alone cannot reach, is the check that does.\n\n")
+    out.append(in_place_section(in_place, ci))
 
     # budgets
     out.append(section("Budgets at every corner"))

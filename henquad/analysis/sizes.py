@@ -29,6 +29,8 @@ FIELDS = (
     ("ref_ratio", "", 1, "width ratio of the reference's two nmos"),
     ("ref_w", "u", 1e6, "reference nmos width, the smaller one"),
     ("ref_rs_l", "u", 1e6, "reference rppd source resistor length, w 2 um"),
+    ("vdiv_top_l", "u", 1e6, "rhigh length from RC to VAUX, w 0.5 um"),
+    ("vdiv_bottom_l", "u", 1e6, "rhigh length from VAUX to VSS, w 0.5 um"),
 )
 
 
