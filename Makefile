@@ -23,15 +23,24 @@ $(VENV)/installed: pyproject.toml
 analysis: $(VENV)/installed
 	$(VENV)/bin/python -m henquad.analysis.report --runs build/analysis
 
-# the tests run beside the sign-off, which keeps both cores busy from the start
+# the transconductor's in-place IIP3 at the CI corners, at least +20 dBm at each
+gm-check: $(VENV)/installed
+	rm -rf build/gm_check
+	signoff sim signoff/qmix.toml gm_iip3 --schematic --out build/gm_check
+	$(VENV)/bin/python benches/gm_check.py build/gm_check
+
+# the tests and the transconductor check run beside the sign-off, which keeps both cores busy from the start
 test: all $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory gm-check > build/gm_check.log 2>&1 & transconductor=$$!; \
 	signoff run signoff/qmix.toml; signed=$$?; \
 	wait $$tests; passed=$$?; \
+	wait $$transconductor; checked=$$?; \
 	echo; echo "pytest:"; cat build/pytest.log; \
-	test $$signed -eq 0 -a $$passed -eq 0
+	echo; echo "gm-check:"; cat build/gm_check.log; \
+	test $$signed -eq 0 -a $$passed -eq 0 -a $$checked -eq 0
 
 clean:
 	rm -rf build
 
-.PHONY: all analysis test clean
+.PHONY: all analysis gm-check test clean

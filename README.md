@@ -6,14 +6,15 @@ The first cell built is switch_quad, one switching quad of the core. Each of its
 
 The schematics of the whole mixer are in cells/: qmix_core (the transconductor, both quads, the loads and the bias replica on the LO ladder), qmix_bias (the constant-gm reference, the VGM, VAUX and VLOCM servos and power-down) and the top cell qmix, with gilbert_ref beside them as the comparison design. The benches in benches/ are plain ngspice decks that signoff runs at each corner. Their post scripts read the waveforms with henquad.measure and print the figures, and doc/prelayout.rst records what they gave before layout.
 
-The core is sized by the hand analysis in henquad.analysis. It simulates single kit devices in ngspice at the ten corners of the two limits files, fits the nmos law of the mixer paper, solves the constant-gm reference, and picks M1's density and width, M3's width and bias, the load, the instances a switch and C_WAKE from the gain, supply, headroom, linearity, imbalance and wake budgets. `make analysis` writes the results to doc/analysis.rst and the sizes to cells/qmix_sizes.spice, which the netlists include.
+The core is sized by the hand analysis in henquad.analysis. It simulates single kit devices in ngspice at the ten corners of the two limits files, fits the nmos law of the mixer paper, solves the constant-gm reference, and picks M1's density and width, the load, the instances a switch and C_WAKE from the gain, supply, headroom, imbalance and wake budgets. M3's width and VAUX, a fixed fraction of VGM, are picked from the transconductor's IIP3 in the running mixer, which studies/mgtr_in_place sweeps. `make analysis` writes the results to doc/analysis.rst and the sizes to cells/qmix_sizes.spice, which the netlists include.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `make` | builds every netlist, layout and view from source into build/ (now build/gds/switch_quad.gds) |
-| `make test` | runs the pytest tests beside `signoff run signoff/qmix.toml` and fails when either fails |
+| `make test` | runs the pytest tests and `make gm-check` beside `signoff run signoff/qmix.toml` and fails when any of them fails |
+| `make gm-check` | runs the gm_iip3 bench at the CI corners and fails when the transconductor's in-place IIP3 is under +20 dBm at one of them |
 | `make analysis` | runs the hand analysis (henquad.analysis) over the ten corners and writes doc/analysis.rst and cells/qmix_sizes.spice |
 
 Each does its own set-up on a fresh machine. `make test` and `make analysis` create a virtual environment in build/venv that sees the system's packages and install henquad with its test extra, which brings scipy, sympy and spicelib from PyPI. `.ci/run` does the same with an empty HOME and prints signoff/pending at the end.
@@ -43,5 +44,5 @@ No package had to be replaced. The hand analysis drives ngspice through spicelib
 | layout/ | one KLayout script for each cell |
 | signoff/ | the configurations (qmix.toml for CI, qmix_crossings.toml for the seven crossings, both including qmix_design.toml), the locked limits copies and the pending list |
 | doc/ | the design review table, the hand analysis (analysis.rst, written by `make analysis`) and the schematic results before layout (prelayout.rst) |
-| studies/ | short ngspice studies behind the design review, run outside CI |
+| studies/ | ngspice studies behind the design review and the MGTR sizing, run outside CI |
 | tests/ | pytest tests, their input cases (tests/cases) and the patches that plant faults for signoff (tests/faults) |
