@@ -180,8 +180,8 @@ def test_conversion_refuses(tmp_path, spoil):
 
 
 # bias_op.py
-def bias(folder, m1_p, m1_n, m3_p, m3_n):
-    """Writes bias_op.txt with each M1 and M3 side off its design current by the given percentage."""
+def bias(folder, m1_p, m1_n, law_pct=0.0, columns_left_out=()):
+    """Writes bias_op.txt with each M1 side off its design current and VAUX off its fraction of VGM by percentages."""
     values = sizes.read(ROOT / sizes.NAME)
     time = np.linspace(0.75e-6, 1e-6, 251)
     level = lambda value: np.full_like(time, value)
@@ -189,23 +189,33 @@ def bias(folder, m1_p, m1_n, m3_p, m3_n):
     # the reference settles from 60 uA to 40 uA at 0.78 us, before the window
     reference = np.where(time < 0.78e-6, 60e-6, 40e-6)
     m1 = 40e-6 * values["m1_w"] / values["ref_w"]
-    m3 = m1 * values["i_m3"] / values["i_m1"]
+    vaux = 0.7 * values["vaux_tt"] / values["vgm_tt"] * (1 + law_pct / 100)
     columns = {"i(vdd)": level(-2.3e-3), "v(vdd)": level(1.2), "v(xdut.vlocm)": level(0.9),
-               "v(xdut.vgm)": level(0.55), "v(xdut.vaux)": level(0.5), "v(xdut.dp)": level(0.4),
-               "v(xdut.dn)": level(0.4), "v(xdut.rd)": level(0.4),
+               "v(xdut.vgm)": level(0.7), "v(xdut.vaux)": level(vaux),
+               "v(xdut.dp)": level(0.4), "v(xdut.dn)": level(0.4), "v(xdut.rd)": level(0.4),
                "i_m1p": level(m1 * (1 + m1_p / 100)), "i_m1n": level(m1 * (1 + m1_n / 100)),
-               "i_m3p": level(m3 * (1 + m3_p / 100)), "i_m3n": level(m3 * (1 + m3_n / 100)), "i_ref": reference}
+               "i_m3p": level(5e-6), "i_m3n": level(5e-6), "i_ref": reference}
     for name in ("n1_mirror", "vlocm_amp", "vlocm_tail", "rc_mirror", "rc_cascode"):
         columns[f"{name}_margin"] = level(0.1)
+    for name in columns_left_out:
+        del columns[name]
     write(folder / "bias_op.txt", time, columns)
     return run("bias_op.py", folder)
 
 
 @pytest.mark.parametrize("m1_p, m1_n, expected", [(5, -1, 5), (-5, 1, -5), (1, -5, -5), (-1, 5, 5)])
 def test_bias_error_is_the_larger_side_signed(tmp_path, m1_p, m1_n, expected):
-    result = figures(bias(tmp_path, m1_p, m1_n, m3_p=2, m3_n=-3))
+    result = figures(bias(tmp_path, m1_p, m1_n))
     assert result["m1_error_pct"] == pytest.approx(expected, abs=0.01)
-    assert result["m3_error_pct"] == pytest.approx(-3, abs=0.01)
+
+
+@pytest.mark.parametrize("law_pct", [-0.6, 0.4])
+def test_bias_vaux_law_error(tmp_path, law_pct):
+    assert figures(bias(tmp_path, 0, 0, law_pct=law_pct))["vaux_law_error_pct"] == pytest.approx(law_pct, abs=1e-6)
+
+
+def test_bias_refuses_a_record_without_vaux(tmp_path):
+    refused(bias(tmp_path, 0, 0, columns_left_out=["v(xdut.vaux)"]), "m1_error_pct")
 
 
 def test_bias_refuses_a_missing_file(tmp_path):
@@ -382,11 +392,23 @@ def record_columns(rf, outputs):
     return columns
 
 
+def twotone_run(folder, seed="", corner="tt"):
+    """Runs the post as signoff does, which leaves SIGNOFF_SEED empty for a nominal run; None leaves it unset."""
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner}
+    environment.pop("SIGNOFF_SEED", None)
+    if seed is not None:
+        environment["SIGNOFF_SEED"] = seed
+    return subprocess.run([sys.executable, "benches/twotone.py"], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120, env=environment)
+
+
 def twotone_record(folder, pin_dbm=-25.0, fundamental=0.1, products=None, slope=3.0, tones_db=0.0, floor=0.0,
-                   stop=20.8e-6):
+                   second_order=0.0, stop=20.8e-6, seed="", corner="tt"):
     """Writes twotone.txt, the high level 10 dB above the low from between the windows on.
 
-    products gives the IM3 amplitudes (lower, upper) of each path at the low level, 1e-4 V unless named.
+    products gives the IM3 amplitudes (lower, upper) of each path at the low level, 1e-4 V unless named,
+    floor the amplitude of a tone in the even-order bin at 2.4 MHz, and second_order that of the IM2
+    at 200 kHz and 1.0 MHz at the low level.
     """
     time = TWOTONE_TIME[TWOTONE_TIME <= stop]
     high = time > TWOTONE_STEP
@@ -400,9 +422,10 @@ def twotone_record(folder, pin_dbm=-25.0, fundamental=0.1, products=None, slope=
         lower, upper = {"i": (1e-4, 1e-4), "q": (1e-4, 1e-4), **(products or {})}[path]
         outputs[path] = (stepped(fundamental, 10) * (wave(500e3, shift) + wave(700e3, shift))
                          + stepped(lower, 10 * slope) * wave(300e3, shift)
-                         + stepped(upper, 10 * slope) * wave(900e3, shift) + floor * wave(2.4e6))
+                         + stepped(upper, 10 * slope) * wave(900e3, shift) + floor * wave(2.4e6)
+                         + stepped(second_order, 20) * (wave(200e3, 1.0) + wave(1.0e6, 2.0)))
     write(folder / "twotone.txt", time, record_columns(rf, outputs))
-    return run("twotone.py", folder)
+    return twotone_run(folder, seed, corner)
 
 
 def iip3_by_hand(pin_dbm, fundamental, product):
@@ -438,7 +461,7 @@ def test_iip3_of_a_cubic_is_the_textbook_intercept(tmp_path):
 
     textbook = 10 * math.log10((4 / 3) * abs(a1 / a3) / 200 / 1e-3)
     assert textbook == pytest.approx(5.0, abs=1e-9)
-    assert figures(run("twotone.py", tmp_path))["iip3_dbm"] == pytest.approx(textbook, abs=0.1)
+    assert figures(twotone_run(tmp_path))["iip3_dbm"] == pytest.approx(textbook, abs=0.1)
 
 
 @pytest.mark.parametrize("slope, accepted", [(1.9, False), (2.1, True), (3.9, True), (4.1, False)])
@@ -482,20 +505,87 @@ def test_twotone_refuses_unequal_rf_tones(tmp_path, tones_db, accepted):
         assert "two RF tones" in done.stderr
 
 
+# the low level's product in dB under the fundamentals, at the floor of tt's nominal runs plus the margin
+TWOTONE_SAMPLE_DBC = twotone_bench.FLOOR_DBC_SEEN["tt"]["low"] + twotone_bench.FLOOR_MARGIN_DB
+
+
+# a sample's even-order bins hold real products, here as large as the IM3, and must not be read as its floor
+@pytest.mark.parametrize("margin_db, accepted", [(0.5, True), (-0.5, False)])
+def test_twotone_judges_a_sample_by_its_corners_nominal_floor(tmp_path, margin_db, accepted):
+    product = 0.1 * 10 ** ((TWOTONE_SAMPLE_DBC + margin_db) / 20)
+    done = twotone_record(tmp_path, products={"i": (product, product), "q": (product, product)}, floor=product,
+                          seed="8")
+    if accepted:
+        assert figures(done)["iip3_dbm"] == pytest.approx(iip3_by_hand(-25.0, 0.1, product), abs=0.1)
+    else:
+        refused(done, "iip3_dbm")
+        assert "tt's nominal numerical floor" in done.stderr
+
+
+def test_twotone_judges_a_nominal_run_by_its_own_floor(tmp_path):
+    product = 0.1 * 10 ** ((TWOTONE_SAMPLE_DBC + 0.5) / 20)
+    done = twotone_record(tmp_path, products={"i": (product, product), "q": (product, product)}, floor=product)
+    refused(done, "iip3_dbm")
+    assert "the run's numerical floor" in done.stderr
+
+
+@pytest.mark.parametrize("corner", ["nokit_corner", ""])
+def test_twotone_refuses_a_sample_at_a_corner_without_a_known_floor(tmp_path, corner):
+    done = twotone_record(tmp_path, seed="3", corner=corner)
+    refused(done, "iip3_dbm")
+    assert f"no numerical floor is known for corner {corner!r}" in done.stderr
+
+
+def test_twotone_takes_a_nominal_run_at_any_corner(tmp_path):
+    assert figures(twotone_record(tmp_path, corner="nokit_corner"))["iip3_dbm"] == pytest.approx(
+        iip3_by_hand(-25.0, 0.1, 1e-4), abs=0.1)
+
+
+@pytest.mark.parametrize("seed", [None, "0", "sample", " 3"])
+def test_twotone_refuses_a_run_that_is_neither_nominal_nor_a_sample(tmp_path, seed):
+    done = twotone_record(tmp_path, seed=seed)
+    refused(done, "iip3_dbm")
+    assert "SIGNOFF_SEED" in done.stderr
+
+
+# the taper adds half of each IM2 into the IM3 bin beside it, which a sample's post must take out again
+def test_twotone_takes_the_im2_beside_each_product_out_of_a_sample(tmp_path):
+    result = figures(twotone_record(tmp_path, second_order=2e-4, seed="5"))
+    for name in ("i_lower", "i_upper", "q_lower", "q_upper"):
+        assert result[f"iip3_{name}_dbm"] == pytest.approx(iip3_by_hand(-25.0, 0.1, 1e-4), abs=0.05)
+        assert result[f"im3_slope_{name}"] == pytest.approx(3.0, abs=0.01)
+    assert "floor_low_dbc" not in result
+
+
+def test_twotone_nominal_run_prints_its_floor(tmp_path):
+    result = figures(twotone_record(tmp_path, floor=5e-6))
+    assert result["floor_low_dbc"] == pytest.approx(20 * math.log10(5e-6 / 0.1), abs=0.1)
+    assert result["floor_high_dbc"] == pytest.approx(20 * math.log10(5e-6 / 0.1) - 10, abs=0.1)
+
+
+# a symmetric run holds the IM2 at zero, so what the solve finds beside a product is the floor of a sample
+def test_twotone_nominal_floor_holds_half_the_im2_beside_a_product(tmp_path):
+    result = figures(twotone_record(tmp_path, second_order=1e-5))
+    assert result["floor_low_dbc"] == pytest.approx(20 * math.log10(0.5e-5 / 0.1), abs=0.1)
+    assert result["floor_high_dbc"] == pytest.approx(20 * math.log10(0.5e-4 / 0.1) - 10, abs=0.1)
+
+
 def test_twotone_refuses_a_short_record(tmp_path):
     done = twotone_record(tmp_path, stop=20.7e-6)
     refused(done, "iip3_dbm")
     assert "not inside the data" in done.stderr
 
 
-def test_twotone_refuses_a_missing_file(tmp_path):
-    refused(run("twotone.py", tmp_path), "iip3_dbm")
+@pytest.mark.parametrize("seed", ["", "2"])
+def test_twotone_refuses_a_missing_file(tmp_path, seed):
+    refused(twotone_run(tmp_path, seed), "iip3_dbm")
 
 
-def test_twotone_refuses_a_garbled_file(tmp_path):
+@pytest.mark.parametrize("seed", ["", "2"])
+def test_twotone_refuses_a_garbled_file(tmp_path, seed):
     twotone_record(tmp_path)
     garble(tmp_path / "twotone.txt", 30000)
-    refused(run("twotone.py", tmp_path), "iip3_dbm")
+    refused(twotone_run(tmp_path, seed), "iip3_dbm")
 
 
 # iip2.py
