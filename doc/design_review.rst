@@ -102,19 +102,15 @@ Findings on the plan
      - M1 alone gives +6 to +14 dBm at tt and more at ss_cold, against +2 dBm. At W = 40 um and
        1 mA its g3 is positive at Vds = 0.3 V, where a weak-inversion M3 cannot cancel it, and at
        ss_cold M3 can over-cancel.
-     - M1's density is chosen so that g3 is negative at every CI corner, and henquad.analysis.mgtr
-       gives the IIP3 with and without M3 at each corner. The fault stays listed with its figure
-       unless a goal at the MGTR's figure catches it.
-     - the MGTR table of doc/analysis.rst (``make analysis``): g3 of M1 is negative at every CI
-       corner, over the drain's LO swing, from 39 A/m, M1 runs at 39.5 A/m, and M1 alone gives
-       14.1 dBm or more at the CI corners, so the fault is expected to be listed with its figure.
-       M3 over-cancels at ss_cold and ff_cold_high. Bench twotone
-       (``signoff sim signoff/qmix.toml twotone --schematic``) gives 14.61, 16.37 and 13.25 dBm at
-       tt, ss_cold and ff_hot, and on a copy with tests/faults/mgtr_aux_removed.patch applied 12.64,
-       13.23 and 11.97 dBm, so M1 alone meets +2 dBm and the +8 dBm stretch row at every CI corner
-       (doc/prelayout.rst, third-order intercept). signoff lets only a check catch a fault, not a
-       goal, so the fault is entered for ``--release`` only and stays on signoff/pending with both
-       sets of figures.
+     - M1's density is chosen so that g3 is negative at every CI corner. M3's width and VAUX are
+       chosen against the transconductor's own IIP3 in the running mixer, at least +20 dBm at the
+       CI corners, which M1 alone cannot reach, and that check catches the fault.
+     - ``make gm-check``, the transconductor's in-place IIP3 (bench gm_iip3 at the CI corners,
+       +20 dBm or more), run in CI by ``make test``: 21.03, 21.45 and 20.97 dBm at tt, ss_cold and
+       ff_hot, and 13.79, 15.20 and 12.59 dBm with M3's gates on VSS, so the fault
+       mgtr_aux_removed is a [[fault]] of that command and is caught (doc/prelayout.rst,
+       transconductor in place). The twotone figures with and without the first M3 (14.61, 16.37,
+       13.25 against 12.64, 13.23, 11.97 dBm) show why no spec row can catch it.
    * - 8
      - The wake measure passes a mixer that never wakes, and the injector is armed in power-down.
      - serious
@@ -369,3 +365,95 @@ mechanisms, not the netlist's values. Finding B7 comes from a mismatch run of th
      - Not mended. The reference at M1's length and density cannot be made larger without
        more current, so the trade between matching, density and supply current is open
        (miss:bias_mismatch). No spec row simulates mismatch of the supply or the gain.
+
+Findings of the fourth round on the MGTR
+----------------------------------------
+
+Findings 18 to 20 of the plan's fourth review round concern the MGTR check and its law. Each is
+covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 50
+
+   * - #
+     - finding
+     - covered by
+   * - 18
+     - A g3 swept at DC with the drain held does not describe the transconductor in the mixer,
+       whose drain rides the common emitter.
+     - bench gm_iip3 reads the channel current of M1 and M3 in the running mixer
+       (``signoff sim signoff/qmix.toml gm_iip3 --schematic``), and its figure agrees with the
+       currents through 0 V sources at the drains within 0.05 dB at tt
+       (``python studies/mgtr_in_place/sense.py``, doc/prelayout.rst).
+   * - 19
+     - No VAUX reaches cancellation at ff_hot with the first M3, while ss_cold needs less g3.
+     - M3 of 16 um with VAUX 0.5625 of VGM, picked by henquad.analysis.mgtr from the in-place
+       sweep (``make analysis``, doc/analysis.rst, MGTR in place). A VAUX copy at a fixed density
+       reached at best 17.5 dBm at the worst CI corner on the first MGTR's sweep. ``make gm-check``
+       holds +20 dBm at the CI corners.
+   * - 20
+     - A ratio with M1's g3 as its denominator scatters over mismatch samples.
+     - the gated figure is the absolute in-place IIP3. Mismatch samples at tt are measured and
+       tabulated, not gated
+       (``signoff sim signoff/qmix.toml gm_iip3 --schematic --corner tt --samples 10``,
+       doc/prelayout.rst).
+
+Review of the in-place MGTR law
+-------------------------------
+
+The new VAUX law (a fixed fraction of VGM from a divider on RC, M3 left out of the replica, M3
+widened) was given with the requirements and the plan to a reader who had no part in it. The
+reader ran the project's benches through signoff on the work tree of attempt 2 (M3 of 14 um at
+0.5825 of VGM), copies of their run folders with one line changed, and a divider Monte Carlo.
+Finding L1 was mended by attempt 3 (M3 of 16 um at 0.5625). The others stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 44 42
+
+   * - #
+     - severity
+     - failing case
+     - cover
+   * - L1
+     - serious
+     - Attempt 2 gave 19.02 dBm at ff_hot, and no divider ratio from 0.55 to 0.64 lifted it
+       over 18.9 to 19.0 dBm there. The table's prediction was 1.9 dB high at ff_hot, because it was
+       taken on the first bias, where M1 ran at another current.
+     - attempt 3, picked on a sweep of attempt 2 itself, whose prediction holds within 0.1 dB:
+       21.03, 21.45 and 20.97 dBm from ``make gm-check``.
+   * - L2
+     - serious
+     - On attempt 2, five of the seven crossings were under +20 dBm (ss_hot 14.72, ff_hot_low
+       13.38, ff_cold_high 14.77, ss_low_passives 19.01, fs 19.84 dBm). ff_hot_low has the bias of
+       ff_hot and is 5.6 dB worse, so the cancellation depends on the supply and the drain
+       waveform, which a law taken from VGM cannot sense.
+     - measured on attempt 3 at the crossings
+       (``signoff sim signoff/qmix_crossings.toml gm_iip3 --schematic``, doc/prelayout.rst), not
+       gated, and listed as miss:gm_iip3_crossings. A law that senses the drain (RD) is left to the
+       second bias block.
+   * - L3
+     - moderate
+     - The divider's source resistance (about 234 kohm at tt, 340 kohm at ss_cold) with about
+       2 pF on VAUX settles VAUX in about 1.2 us at ss_cold: 50 mV under its operating point 2 us
+       after PD falls. The wake rows pass because M3 carries under 4 % of the gain.
+     - not mended. A 240 kohm divider did not find its operating point at ss_cold and a 480 kohm
+       one moved M1's current and missed +20 dBm (doc/prelayout.rst), so the divider stays at
+       960 kohm, listed as miss:vaux_wake_settling.
+   * - L4
+     - moderate
+     - At ss_cold M3 carries 0.5 uA, 0.1 % of M1, in a narrow notch: a common shift of 8 mV on both
+       M3 gates took attempt 2 from 25.9 to 21.8 to 22.4 dBm at ss_cold and to 21.2 to 23.8 dBm at
+       tt. The reader estimates 5.5 mV of sigma on M3's gate drive, mostly from the one-finger
+       replica M1, before the reference's own spread.
+     - the ten mismatch samples of gm_iip3 at tt (doc/prelayout.rst), not gated. A matched
+       multi-finger replica belongs to the second bias block.
+   * - L5
+     - moderate
+     - The plan holds M3 within 5 % of the reference's current with VAUX from an M3 copy, and the
+       change drops that check. M3 now runs from 0.5 uA at ss_cold to 36 uA at ff_hot.
+     - the project's row bias_m3_current is replaced by bias_vaux_law (VAUX over VGM within 1 %
+       of the drawn fraction, bench bias_op, signoff/qmix_rows.toml): +0.47, +0.75 and +0.10 % at
+       the CI corners. The plan's transconductor and bias sections still describe the copy.
+

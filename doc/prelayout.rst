@@ -5,9 +5,9 @@ The schematics in cells/ are simulated here before any of the mixer is laid out.
 names the command that made it. The commands run ngspice-45 through signoff on the schematic
 (``--schematic``), at the corners of signoff/qmix.limits.toml or, where all ten corners are
 named, of signoff/qmix_crossings.limits.toml through signoff/qmix_crossings.toml. That
-configuration also holds the project's own rows (signoff/qmix_rows.toml): M1 and M3 within 5 %
-of design (bias_m1_current, bias_m3_current) and Ic/Ie of 0.99 or more for every switch
-(switch_current_gain). They are judged there, outside CI, because signoff/pending may hold no
+configuration also holds the project's own rows (signoff/qmix_rows.toml): M1 within 5 % of
+design (bias_m1_current), VAUX within 1 % of its drawn fraction of VGM (bias_vaux_law) and
+Ic/Ie of 0.99 or more for every switch (switch_current_gain). They are judged there, outside CI, because signoff/pending may hold no
 row of the project's own while the mixer has no layout.
 
 The circuit
@@ -23,15 +23,15 @@ ladder, with the sizes of cells/qmix_sizes.spice from ``make analysis``.
 element                value
 =====================  =====================================================================
 M1, each side          sg13_lv_nmos, 24 um in 12 fingers, L 0.13 um
-M3, each side          sg13_lv_nmos, 4.8 um in 3 fingers, L 0.13 um
+M3, each side          sg13_lv_nmos, 14 um in 7 fingers, L 0.13 um
 gate coupling          cap_cmim 1 pF to M1, 0.5 pF to M3, each gate 20 kohm rhigh to VGM or VAUX
 switch                 four npn13G2 of Nx = 2 (switch_quad)
 load                   rppd w 2 um, l 6.1 um, to VDD, one per IF output
 IF capacitor           cap_cmim 2.0 pF (36.5 um square) from each IF output to VSS
 LO coupling            cap_cmim 3.0 pF (44.7 um square) from each LO pin to its base net
 base bias              20 kohm rhigh from VLOCM to each base net
-bias replica           M1 in one 2 um finger and M3 in one 1.6 um finger on one drain (RD), under
-                       a quad of four npn13G2 of Nx = 1 on the four base nets, collectors joined (RC)
+bias replica           M1 in one 2 um finger on one drain (RD), under a quad of four npn13G2 of
+                       Nx = 1 on the four base nets, collectors joined (RC)
 =====================  =====================================================================
 
 The nine bases on each LO net (eight of the core and one of the replica) present 78 fF at
@@ -40,8 +40,9 @@ with ngspice outside signoff (the copy is not kept). The 3.0 pF coupling capacit
 times that, so the bases see 97 % of the LO at the pin. A capacitor of ten times the bases
 would lose 9 %, and the area is left to the layout to trade.
 
-The replica is one twelfth of M1 and one third of M3, so its fingers are those of the core and
-its current density in the MOS devices equals the core's. Its quad carries about 1/12 of a core
+The replica is one twelfth of M1, so its finger is one of the core's and its current density
+equals M1's. M3 is left out of it, because M3 carries only 1 to 4 % of M1's current and its share
+would follow VAUX, not the reference. Its quad carries about 1/12 of a core
 side on 1/8 of the emitter area, so its drain sits about 10 mV above the core's. It shares the
 LO ladder, so its drain follows the core's drain through the LO cycle, which a switch under a
 static base at VLOCM does not.
@@ -63,15 +64,14 @@ start-up               a PMOS detector on PG pulls node K high once the mirrors 
 cascode bias           a PMOS diode of 1.2 um on a sink of about 10 uA mirrored from the reference.
                        The cascode gates sit low enough that each mirror device stays 23 mV or
                        more out of triode at every corner (bias_op below).
-VGM                    cascoded PMOS mirror of 15/7 of the reference current into the replica's
+VGM                    cascoded PMOS mirror of twice the reference current into the replica's
                        collectors (RC). RC drives the replica's M1 gate, so the replica is a
                        diode through its quad, and RC reaches VGM through a 40 kohm rhigh onto
                        C_WAKE (cap_cmim 31 um square). The core's M1 then runs at the replica's
                        density at the core's own drain voltage.
-VAUX                   a copy of the replica's M3 finger fed by a cascoded 1/7 of the reference
-                       current, with its drain held at the replica drain (RD, filtered by 20 kohm
-                       and 0.5 pF) by a PMOS-input amplifier that drives VAUX. VAUX has 1 pF to
-                       VSS.
+VAUX                   a fixed fraction of VGM from an rhigh divider of about 960 kohm on RC, which
+                       carries VGM's DC level. The divider takes under 1 % of the replica's
+                       current. VAUX has 1 pF to VSS.
 VLOCM                  an npn13G2 of Nx = 1 as a diode at the reference current (N1), and an rppd
                        (w 2 um, l 34.5 um) from VLOCM to a node F sunk by a copy of the reference
                        current. An amplifier holds F at N1 and drives a PMOS pass device
@@ -373,8 +373,10 @@ ff_hot   13.25           13.26           13.25           13.26           2.996 t
 
 The IIP3 columns are in dBm. iip3 (+2 dBm) is met with 11.2 dB to spare at ff_hot and the stretch
 row iip3_stretch (+8 dBm) with 5.2 dB. The slope lies within 0.05 dB/dB of 3 everywhere, so both
-levels are third-order distortion, and the floor lay 36 dB or more under every product, with M3 and
-without it.
+levels are third-order distortion, and the floor bins at 2.4 to 4.8 MHz lay 36 dB or more under
+every product, with M3 and without it. Beside the products the settling of the bias reads more: at
+ss_cold's low level about −95 dBc in the 200 kHz and 1.0 MHz bins and −103 to −108 dBc at 1.1 to
+1.3 MHz, against IM3 at −83 dBc, which the floor bins do not see (miss:twotone_settling_floor).
 
 A first version of the deck, which stepped the level with behavioural sources, did not find its
 operating point at ss_cold (gmin and source stepping failed in the bias block), while the same deck
@@ -405,10 +407,197 @@ the run with M3 gives 14.63, 13.89 and 15.62 dBm at tt, ss_cold and ff_hot. Comb
 it predicts 12.38, 12.86 and 11.79 dBm without M3, within 0.27, 0.37 and 0.18 dB of the bench. The
 switching stage, not the transconductor, sets the mixer's IIP3 once M3 is in place.
 
-signoff lets a fault be caught only by a check, not by a goal, and the three twotone runs of the
-fault cost as much as the bench's own, 35 CPU-minutes, which CI cannot hold (Run cost). The fault is
-therefore entered with release = true, so only ``signoff run --release`` tries it, and it stays on
-signoff/pending with both sets of figures.
+The figures of this section so far are those of the first drawn MGTR, with M3 of 4.8 um and VAUX
+from an M3 copy at a fixed density. No spec row catches the removal of M3, so the transconductor's
+own in-place check below is the one that does, and M3 and its bias were redrawn against it.
+
+Transconductor in place
+^^^^^^^^^^^^^^^^^^^^^^^
+
+``signoff sim signoff/qmix.toml gm_iip3 --schematic`` runs benches/gm_iip3.sp, the whole qmix with
+the conversion bench's LO and IF load and two RF tones at 919 and 921 MHz from the 100 ohm source.
+PSP's channel current (ids) of M1 and M3 of both sides is saved in the transient, and the post
+script takes the IM3 products at 917 and 923 MHz of the differential current under a Hann taper
+over 1 MHz bins. gm_iip3_dbm is the lower IIP3 of the two products, referred to the pin power a
+tone. The record settles for 1 us, holds the judged level of −15 dBm a tone from 1 to 2 us, and
+then steps both tones up by 3 dB in phase for a second window from 2.3 to 3.3 us, which gives the
+IM3 slope. The slope is printed, not judged, because near cancellation the fifth-order term shapes
+it. Every tone and product lies on an odd MHz, and the numerical floor is the larger of the even
+bins at 930 and 932 MHz, whose neighbours carry products of ninth order or more. A product must
+stand 20 dB above it in both windows. A first record that settled for 0.5 us moved the figure at
+tt by 0.4 dB with the first MGTR and by 3.6 dB with its M3 phasors doubled, against windows from
+1.0, 1.5 and 2.0 us, which agreed within 0.07 dB, so the bench settles for 1 us.
+
+``make gm-check`` runs the bench at the three CI corners and fails when one of them is under
++20 dBm (benches/gm_check.py). ``make test`` runs it beside the sign-off. The fault
+mgtr_aux_removed (tests/faults/mgtr_aux_removed.patch) biases both M3 gates from VSS instead of
+VAUX, so M3 carries only leakage, and is a [[fault]] whose command is ``make gm-check``.
+
+=======================================  =======  =======  =======  ===============================
+design                                   tt       ss_cold  ff_hot   run
+=======================================  =======  =======  =======  ===============================
+first MGTR, M3 4.8 um, VAUX from a copy  16.52    22.28    14.05    commit 0b87291's cells
+M3 14 um, VAUX 0.5825 of VGM, follower   23.0     21.3     19.8     attempt 1, not kept
+M3 14 um, VAUX 0.5825 of VGM, divider    22.2     25.9     19.0     attempt 2, not kept
+M3 16 um, VAUX 0.5625 of VGM, divider    21.03    21.45    20.97    attempt 3, commit 3024173
+attempt 3 with M3's gates on VSS         13.79    15.20    12.59    the fault's patch on 3024173
+=======================================  =======  =======  =======  ===============================
+
+All figures are gm_iip3_dbm in dBm from the command above, the attempts on the work tree of the
+time. The IM3 slope of attempt 3 lies between 1.43 (ss_cold) and 2.92 dB/dB (ff_hot), and its
+floor 122 dB or more under the fundamental. The first MGTR missed +20 dBm at tt and ff_hot, and M1
+alone gives 12.6 to 15.2 dBm, so the check catches the fault with 5 dB or more to spare.
+
+The sizes come from the in-place sweep of studies/mgtr_in_place/run.py and the pick of
+henquad.analysis.mgtr, written by ``make analysis`` (doc/analysis.rst, MGTR in place). The sweep
+moves M3's gates from −150 to +150 mV about the drawn bias at the CI corners (33 runs) and records
+the phasors of M1's and M3's channel currents. A run of the sweep on the first MGTR showed that
+cancellation needed 2 times its M3 at tt, 1.25 times at ss_cold and 3.5 times at ff_hot, because
+M3's weak-inversion g3 grows as the temperature falls, and that no VAUX copy at a fixed density
+that follows the reference (0.1 to 6.6 times the drawn density, any width of 4 to 28 um) reached
+more than 17.5 dBm at the worst CI corner. With VAUX a fixed fraction of VGM, M3 follows M1's
+threshold and sits deeper in weak inversion at the cold corners, so the law takes two parameters,
+M3's width and the fraction. That table is not kept. The pick on it, 14 um at 0.5825, predicted
+21.1, 26.3 and 20.9 dBm and gave attempts 1 and 2. Attempt 1 drove the divider from a
+five-transistor follower of VGM, whose offset of −17 to +5 mV (load current and drain asymmetry)
+moved the fraction by −1.3 to +0.8 %. Attempt 2 takes the divider from RC, which carries VGM's DC
+level, and leaves M3 out of the replica, so that the mirror into RC sets M1 alone. Its own sweep,
+the committed studies/mgtr_in_place/in_place.csv, predicts its figures within 0.1 dB and gave the
+pick of attempt 3.
+
+The fraction is sensitive. Two divider variants of attempt 3 were run at the CI corners and not
+taken: 240 kohm with a mirror of 29/14 of the reference, which would settle VAUX four times
+faster, did not find its operating point at ss_cold (gm_iip3 and bias_op, gmin and source stepping
+failed), and 480 kohm with the same mirror raised M1's current by 1 to 2 % and gave 23.20, 19.65
+and 19.85 dBm. A common shift of 8 mV on both M3 gates moved the figure of attempt 2 by 2 to 4 dB
+at ss_cold and tt (design review, findings on the in-place law).
+
+A copy of the tt deck with a 0 V source between each quad's common emitter and its transconductor
+drain (``python studies/mgtr_in_place/sense.py build/try4/spec/gm_iip3/tt``, the copy not kept)
+gives 21.07 dBm from the source currents, which also carry the drains' capacitive current, against
+21.03 dBm from the channel currents of the same design.
+
+The seven crossings and ten fixed-seed samples at tt are measured, not gated
+(``signoff sim signoff/qmix_crossings.toml gm_iip3 --schematic`` and ``signoff sim
+signoff/qmix.toml gm_iip3 --schematic --corner tt --samples 10``, on commit 3024173, the samples
+read again by the post script of the next commit, whose floor bins leave out 908 and 910 MHz).
+
+================  ===========
+crossing          gm_iip3_dbm
+================  ===========
+ss_hot            14.87
+ff_hot_low        13.92
+ff_cold_high      14.43
+ss_low_passives   17.22
+ff_high_passives  18.45
+sf                24.53
+fs                18.68
+================  ===========
+
+======  ===========  ======  ===========
+sample  gm_iip3_dbm  sample  gm_iip3_dbm
+======  ===========  ======  ===========
+1       16.26        6       18.87
+2       23.01        7       28.43
+3       18.57        8       15.83
+4       24.87        9       25.37
+5       refused      10      21.56
+======  ===========  ======  ===========
+
+Six of the seven crossings and four of the ten samples are under +20 dBm (miss:gm_iip3_crossings,
+miss:gm_iip3_mismatch). ff_hot_low has the bias of ff_hot within 0.1 mV of VAUX and 0.2 uA of M3
+current (bias_op on the same commit) and is 7 dB worse, so the cancellation also depends on the
+supply and the drain's waveform, which a law taken from VGM cannot sense. Sample 5 is refused
+because its products stand only 15.6 dB over the floor bins. With mismatch the drains carry the LO's
+even harmonics, and 2 LO − f at 909 and 911 MHz reached 75 dB under the tones in samples 1 and 2,
+which put the first floor bins at 908 and 910 MHz over a tenth of the products in eight samples, so
+the bench now takes its floor from 930 and 932 MHz alone. The nominal figures at the CI corners
+do not change.
+
+The mixer before and after the change, from ``.ci/run`` on clean clones held to two cores: before
+on commit b08f8e3 (the first MGTR), after on commit 3024173. gilbert at ss_cold and one of the
+forty imbalance samples (sample 15) did not find their operating point on 3024173. The operating
+point of the present bias block is fragile under mismatch: op-only copies of the 69 CI decks of
+that run (all but powerdown) lost one to four operating points with no shunt or with ``rshunt`` of
+7e11, 1e12, 3e12 and 5e12 ohm, each on other seeds, and none with 5e11 or 2e12. [spice] options
+carries ``rshunt=2e12``, which moved powerdown's ipd_ua by at most 0.07 nA at the CI corners. The
+defined start-up state that a robust operating point needs belongs to the second bias block.
+
+===============================  =========================  ========================
+figure                           before, tt/ss_cold/ff_hot  after, tt/ss_cold/ff_hot
+===============================  =========================  ========================
+conversion cg_db (dB)            7.28 / 7.46 / 6.91         7.12 / 7.10 / 7.17
+conversion idd_ma (mA)           2.24 / 1.81 / 2.75         2.18 / 1.76 / 2.73
+twotone iip3_dbm (dBm)           14.61 / 16.37 / 13.25      22.85 / 15.24 / 17.58
+compression p1db_dbm (dBm)       −1.29 / −2.17 / −0.32      −0.91 / −1.74 / −0.35
+noise nf_ssb_db (dB)             16.91 / 16.11 / 17.70      17.00 / 16.15 / 17.52
+gilbert cg_advantage_db (dB)     2.83 / 2.88 / 2.79         2.75 / no figure / 2.66
+wake t_wake_us (us)              0.30 / 0.77 / 0.16         0.34 / 0.79 / 0.16
+wake vce_max_v (V)               1.201 / 1.081 / 1.321      1.201 / 1.081 / 1.322
+imbalance amplitude_db (dB)      −0.008 / −0.015 / −0.002   −0.010 / −0.016 / −0.005
+iip2 iip2_dbm, least of 8 (dBm)  44.81                      42.76
+===============================  =========================  ========================
+
+Every binding row holds at the CI corners. The conversion gain falls 0.16 and 0.36 dB at tt and
+ss_cold and rises 0.26 dB at ff_hot, because M1 now runs 0.8 to 2.0 % under design without M3 in the
+replica and M3 adds its own g1. The mixer's IIP3 rises 8.2 dB at tt and 4.3 dB at ff_hot and falls
+1.1 dB at ss_cold. By the cascade formula of the third-order intercept above, with the in-place
+figures of attempt 3, the switching stage's intercept is 14.3 or 16.4 dBm at ss_cold and 15.9 or
+20.2 dBm at ff_hot, the first for IM3 of the two stages of opposite sign and the second for equal
+sign, and at tt, where the mixer stands above the transconductor, only opposite signs fit, with
+18.8 dBm. The benches give no phase to choose between the two elsewhere. The earlier split, which put the switching stage at 13.9 to 15.6 dBm, took the transconductor
+from DC curves, and the rise at tt shows that it charged the switches with distortion that was the
+transconductor's. The iip2 stretch row, missed before at 44.81 dBm, is missed by more (sample 2).
+
+Third-order intercept under mismatch
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A mismatch sample's sides differ, so the bins at 2.4, 3.6 and 4.8 MHz carry real even-order
+products and cannot show its floor, and second-order products stand beside each IM3 bin, f2 − f1
+at 200 kHz and twice the first IF tone at 1.0 MHz. The taper adds half of each into the IM3 bin,
+which moved a product by up to 7.7 dB in the eight samples of the first MGTR. benches/twotone.py
+therefore tells a sample from a nominal run by SIGNOFF_SEED, which signoff leaves empty for a
+nominal run. A sample's products are solved out together with that neighbour, taking the bins
+beyond the pair as empty, and are judged against the floor that the nominal run of the same
+corner printed (floor_low_dbc and floor_high_dbc, the larger of the even bins and half the solved
+neighbour), recorded in the post script. A nominal run is judged as before. In the settled second
+window, where an untapered DFT is clean, the solved and untapered products of the first MGTR's
+samples agreed within 0.05 dB in five samples and within 0.6 dB in the two whose fifth-order
+products break the empty-bin assumption.
+
+``signoff sim signoff/qmix.toml twotone --schematic --corner tt --samples 8`` on commit 3024173
+refuses all eight samples. At −25 dBm a tone the present MGTR puts IM3 only 7 to 18 dB over the
+nominal floor of −103.3 dBc, which is the bias still settling beside the product bins, not a
+numerical floor. The figure at −15 dBm alone, referred to −15 dBm, is below, against the first
+MGTR's two-level figures on the same seeds, on commit 0b87291.
+
+======  ===================  ==========================  ==============================
+sample  first MGTR (dBm)     present, −15 dBm alone      IM5 under IM3, present (dB)
+======  ===================  ==========================  ==============================
+1       13.34                19.86                       20.9
+2       13.58                21.50                       30.7
+3       14.77                23.67                       4.7
+4       16.56                18.22                       31.9
+5       14.64                10.33                       7.4
+6       14.77                26.08                       8.2
+7       14.43                17.58                       23.8
+8       refused, 4.11 dB/dB  7.43                        8.6
+======  ===================  ==========================  ==============================
+
+Sample 8 stays under the +8 dBm of iip3_stretch, and in five samples the fifth-order products
+stand within 25 dB of IM3 at −15 dBm, so a single level would not measure third order there.
+The cause was traced on the first MGTR's sample 8 with copies of its deck, one change each: with
+VGM, VAUX and VLOCM held by sources at their nominal values the two-level figure came back to
+14.37 dBm with slopes of 3.01 to 3.02, with VLOCM alone held it reached 12.25 dBm, and with M3's
+gates on VSS it stayed at 12.61 dBm. That sample's bias block puts VLOCM 71 mV and VGM 22 mV above
+nominal and draws 2.73 mA, and the IF tone's third harmonic rises from −66 to −50 dBc, so the
+distortion comes from the switches' headroom under the bias block's mismatch, which the second bias
+block is to mend (miss:iip3_mismatch, miss:bias_mismatch).
+
+The one-level rule was tried on the CI corners of commit 3024173 (``.ci/run`` on a clean clone)
+and the samples above. With −15 dBm alone the figure differs from the two-level one by −0.09,
++1.23 and +0.20 dB at tt, ss_cold and ff_hot, and the IM5 products stand only 19 and 29 dB under
+IM3 at tt and ss_cold. It misses the 0.2 dB that the plan asked, so the bench keeps two levels.
 
 Second-order intercept
 ^^^^^^^^^^^^^^^^^^^^^^
@@ -872,6 +1061,34 @@ The noise bench's static transients at 16 us with forty bins to 20 MHz took the 
 −0.78 to −0.86 dB and the switch group at ss_cold to +0.93 dB, against the 1 dB of the check, and
 were not taken.
 
+The transconductor check and the present MGTR came after that run. ``.ci/run`` on a clean clone of
+commit 3024173, held to two cores with an empty HOME, took 67 min 56 s (4,076 s), while studies and
+sample runs of this change ran on the machine's six other cores, so the time may be high. The spec
+check took 3,623 s, DRC 277 s, pytest 286 s beside it, and the fault mgtr_aux_removed 429 s for
+``make gm-check`` on a clean and on a patched copy, six gm_iip3 runs. ``make gm-check`` itself ran
+beside the spec check. The bench runs, from the file times as above:
+
+===========  ========================  ===
+bench        runs                      s
+===========  ========================  ===
+conversion   tt, ss_cold, ff_hot       235, 298, 218
+gm_iip3      tt, ss_cold, ff_hot       282, 370, 187
+twotone      tt, ss_cold, ff_hot       773, 894, 662
+compression  tt, ss_cold, ff_hot       152, 195, 146
+iip2         8 samples at tt           741 in all
+imbalance    tt, ss_cold, ff_hot       38, 51, 40
+imbalance    40 samples at tt          1,553 in all
+wake         tt, ss_cold, ff_hot       94, 115, 88
+powerdown    tt, ss_cold, ff_hot       7 each
+gilbert      tt, ss_cold, ff_hot       155, 3 (no operating point), 144
+noise        tt, ss_cold, ff_hot       175, 238, 167
+===========  ========================  ===
+
+The conversion and gm_iip3 runs shared the two cores with pytest and with each other at the start,
+so they took about twice their time alone. The bias block has eight MOS instances fewer than
+before (the M3 copy, its two current sources and its five-transistor amplifier) and the replica
+one, which has not been measured apart. CI is past its hour (miss:ci_time).
+
 Cheaper runs
 ^^^^^^^^^^^^
 
@@ -1153,20 +1370,24 @@ Not run
   apart ran through ngspice outside signoff on copies that are not kept: the npn13G2 sweep, the
   91.5 MHz LO, the M1 gates and the ideal gm stage at the three corners, and the 100 kohm IF load
   at tt only.
-* The fault mgtr_aux_removed ran only as the twotone bench on a patched copy at the three CI
-  corners, outside CI. ``signoff run --release``, the only run that tries it, was not run.
-* The twotone and compression benches ran without mismatch, and iip2 only with it, over the
-  specification's eight samples at tt. IIP3 under mismatch was read only from those eight iip2
-  records, at one level.
+* The fault mgtr_aux_removed ran on the twotone bench only on the first MGTR, at the three CI
+  corners outside CI. On the present design it runs in CI as ``make gm-check`` on a patched copy.
+* The in-place sweep of studies/mgtr_in_place ran at the three CI corners only. The attempts of
+  Transconductor in place ran gm_iip3, bias_op, conversion, wake and powerdown at the CI corners,
+  not the other benches. The gm_iip3 bench has no mismatch run at ss_cold or ff_hot.
+* The twotone and compression benches ran without mismatch in CI, and iip2 only with it, over the
+  specification's eight samples at tt.
 * The twotone step study ran at tt alone: at 1/20 of the LO period the floor bins rose past a tenth
   of the IM3 products and the run was refused, so the bench keeps 1/24.
 * No run here is of an extracted netlist. conversion reads the switches' device currents
   (@q...[ic]) and bias_op the MOS currents (@n...[ids]), which signoff allows only on the
   schematic, so both must change when the layout lands.
-* The crossings ran only bias_op. The other benches ran at the three CI corners.
+* The crossings ran only bias_op and gm_iip3. The other benches ran at the three CI corners.
 * Power-down entered from operation was not run. The wake bench has one PD edge, the falling one.
 * Mismatch ran as the ten bias_op samples, the forty imbalance samples, the eight wake
-  samples and the eight iip2 samples above. No conversion or powerdown run had mismatch.
+  samples, the eight iip2 and twotone samples and the ten gm_iip3 samples above. No conversion or
+  powerdown run had mismatch, and the bias_op and wake samples were not repeated on the present
+  MGTR.
 * The changes of Run cost were run at the three CI corners, and for the imbalance at the forty
   samples. The crossings ran bias_op alone after the change, and the eight wake samples at
   ss_cold were not repeated on the 3 us record.
