@@ -166,6 +166,24 @@ def test_terms_at_refuses_a_drain_outside_the_sweeps(drain):
         mgtr.terms_at(curves, DESIGN, drain)
 
 
+
+def test_terms_at_gate_interpolates_the_law_between_drains():
+    curves = law_curves("tt", (0.9, 0.6, 0.45, 0.3, 0.2), leak=0.0)
+    gate = 0.62
+    low = theta.Law(K, VT, 0.6, 0, 0, 0).coefficients(gate)
+    high = theta.Law(K, VT, 0.45, 0, 0, 0).coefficients(gate)
+    middle = mgtr.terms_at_gate(curves, gate, 0.28)
+    assert middle.vgs == gate
+    assert middle.g1 == pytest.approx(0.4 * low[0] + 0.6 * high[0], rel=1e-3)
+    assert middle.g3 == pytest.approx(0.4 * low[2] + 0.6 * high[2], rel=1e-3)
+
+
+@pytest.mark.parametrize("drain", [theta.DRAINS[0] - 1e-3, theta.DRAINS[-1] + 1e-3])
+def test_terms_at_gate_refuses_a_drain_outside_the_sweeps(drain):
+    curves = law_curves("tt", (0.9, 0.6, 0.45, 0.3, 0.2))
+    with pytest.raises(mgtr.OutsideSweep, match="outside the swept"):
+        mgtr.terms_at_gate(curves, 0.62, drain)
+
 # worst corner
 
 @pytest.mark.parametrize("tt_slopes, ss_slopes, corner, drain", [

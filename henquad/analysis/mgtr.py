@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from henquad import measure
 from henquad.analysis import spice, theta
 from henquad.analysis.corners import CI
 
@@ -27,6 +28,10 @@ TONE_OPTIONS = ".options reltol=1e-7 abstol=1e-15 vntol=1e-10"
 
 class MgtrError(Exception):
     pass
+
+
+class OutsideSweep(MgtrError):
+    """A drain or gate voltage beyond the swept ones, which a search may pass over."""
 
 
 @dataclass(frozen=True)
@@ -47,19 +52,23 @@ def terms(curves, density, drain=theta.DRAIN):
     return Terms(vgs, current, g1, g2, g3)
 
 
-def terms_at(curves, density, drain):
-    """Terms at any drain voltage within the swept ones, linear in the drain voltage between sweeps."""
+def drain_bracket(curves, drain):
+    """The swept drains either side of a drain voltage, and its share of the way from the lower."""
     drains = theta.DRAINS
     if not drains[0] - 1e-9 <= drain <= drains[-1] + 1e-9:
-        raise MgtrError(f"{curves.corner}: drain {drain:.3f} V is outside the swept {drains[0]} to {drains[-1]} V")
-    for value in drains:
+        raise OutsideSweep(f"{curves.corner}: drain {drain:.3f} V is outside the swept {drains[0]} to {drains[-1]} V")
+    upper = min(max(int(np.searchsorted(drains, drain)), 1), len(drains) - 1)
+    share = (drain - drains[upper - 1]) / (drains[upper] - drains[upper - 1])
+    return drains[upper - 1], drains[upper], share
+
+
+def terms_at(curves, density, drain):
+    """Terms at any drain voltage within the swept ones, linear in the drain voltage between sweeps."""
+    for value in theta.DRAINS:
         if abs(drain - value) < 1e-9:
             return terms(curves, density, value)
-    upper = int(np.searchsorted(drains, drain))
-    lower = upper - 1
-    first = terms(curves, density, drains[lower])
-    second = terms(curves, density, drains[upper])
-    share = (drain - drains[lower]) / (drains[upper] - drains[lower])
+    lower, upper, share = drain_bracket(curves, drain)
+    first, second = terms(curves, density, lower), terms(curves, density, upper)
     return Terms(*((1 - share) * a + share * b for a, b in zip(astuple(first), astuple(second))))
 
 
@@ -229,14 +238,9 @@ def coupling(corner, devices, folder, frequency=915e6):
 
 def terms_at_gate(curves, vgs, drain):
     """Terms at a gate voltage, linear in the drain voltage between the swept ones."""
-    drains = theta.DRAINS
-    if not drains[0] - 1e-9 <= drain <= drains[-1] + 1e-9:
-        raise MgtrError(f"{curves.corner}: drain {drain:.3f} V is outside the swept {drains[0]} to {drains[-1]} V")
-    upper = min(max(int(np.searchsorted(drains, drain)), 1), len(drains) - 1)
-    lower = upper - 1
-    share = (drain - drains[lower]) / (drains[upper] - drains[lower])
-    first = theta.derivatives(curves.vgs, curves.at(drains[lower]), vgs)
-    second = theta.derivatives(curves.vgs, curves.at(drains[upper]), vgs)
+    lower, upper, share = drain_bracket(curves, drain)
+    first = theta.derivatives(curves.vgs, curves.at(lower), vgs)
+    second = theta.derivatives(curves.vgs, curves.at(upper), vgs)
     return Terms(vgs, *((1 - share) * a + share * b for a, b in zip(first, second)))
 
 
@@ -300,7 +304,7 @@ def phasor_iip3(pin_dbm, main, aux, scale):
     products = [abs(total["lower"]), abs(total["upper"])]
     if fundamental <= 0 or min(products) <= 0:
         raise MgtrError("a tone of the in-place table is zero")
-    return min(pin_dbm + 10 * math.log10(fundamental / product) for product in products)
+    return min(measure.intercept_dbm(pin_dbm, fundamental, product, 3) for product in products)
 
 
 def in_place_at(points, corner, gate):
@@ -309,7 +313,7 @@ def in_place_at(points, corner, gate):
     if len(rows) < 2:
         raise MgtrError(f"the in-place table has fewer than two rows at {corner}")
     if not rows[0].gate3 - 1e-9 <= gate <= rows[-1].gate3 + 1e-9:
-        raise MgtrError(f"{corner}: M3's gate at {gate:.3f} V is outside the swept {rows[0].gate3:.3f} to"
+        raise OutsideSweep(f"{corner}: M3's gate at {gate:.3f} V is outside the swept {rows[0].gate3:.3f} to"
                         f" {rows[-1].gate3:.3f} V")
     upper = min(max(int(np.searchsorted([row.gate3 for row in rows], gate)), 1), len(rows) - 1)
     low, high = rows[upper - 1], rows[upper]
@@ -361,10 +365,8 @@ def pick_law(points, widths, ratios, corners=CI):
         for ratio in ratios:
             try:
                 candidate = law(points, width3, ratio, corners)
-            except MgtrError as error:
-                if "outside the swept" in str(error):
-                    continue
-                raise
+            except OutsideSweep:
+                continue
             if best is None or candidate.least > best.least + 1e-9:
                 best = candidate
     if best is None:

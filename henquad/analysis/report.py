@@ -264,8 +264,9 @@ def render(every, curves, laws, analysis, plan, sweep, design, written, rows, ar
         f"``{args.sizes}``. Change the analysis, not this file. It was made with {ngspice_version()}, "
         f"a sweep step of {args.step * 1e3:g} mV, on {source_state()}, over the {len(every)} corners of the two "
         "limits files. The simulations are DC sweeps of single kit devices, a two-tone transient of one "
-        "sg13_lv_nmos, and mismatch samples of rppd. No mixer netlist exists yet, so every figure below is a "
-        "budget, to be compared with the benches when they run.\n\n")
+        "sg13_lv_nmos and mismatch samples of rppd. The section on the MGTR in place also reads the table of "
+        "studies/mgtr_in_place, which was taken from the running mixer. Every other figure is a budget, which "
+        "doc/prelayout.rst compares with the benches.\n\n")
 
     # switching
     out.append(section("Switching gains"))

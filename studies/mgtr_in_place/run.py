@@ -18,13 +18,15 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import gm_iip3  # noqa: E402
 from henquad import measure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 OFFSETS_MV = (-150, -100, -70, -40, -20, 0, 20, 40, 70, 100, 150)
-TONES = {"f1": 919e6, "f2": 921e6, "lower": 917e6, "upper": 923e6}
-WINDOW = (1.0e-6, 2.0e-6)
+TONES = {"f1": gm_iip3.RF_FREQUENCIES[0], "f2": gm_iip3.RF_FREQUENCIES[1], **gm_iip3.PRODUCTS}
+WINDOW = gm_iip3.WINDOWS["judged"]
 TABLE = HERE / "in_place.csv"
 
 
