@@ -23,7 +23,7 @@ ladder, with the sizes of cells/qmix_sizes.spice from ``make analysis``.
 element                value
 =====================  =====================================================================
 M1, each side          sg13_lv_nmos, 24 um in 12 fingers, L 0.13 um
-M3, each side          sg13_lv_nmos, 14 um in 7 fingers, L 0.13 um
+M3, each side          sg13_lv_nmos, 16 um in 8 fingers, L 0.13 um
 gate coupling          cap_cmim 1 pF to M1, 0.5 pF to M3, each gate 20 kohm rhigh to VGM or VAUX
 switch                 four npn13G2 of Nx = 2 (switch_quad)
 load                   rppd w 2 um, l 6.1 um, to VDD, one per IF output
@@ -41,11 +41,11 @@ times that, so the bases see 97 % of the LO at the pin. A capacitor of ten times
 would lose 9 %, and the area is left to the layout to trade.
 
 The replica is one twelfth of M1, so its finger is one of the core's and its current density
-equals M1's. M3 is left out of it, because M3 carries only 1 to 4 % of M1's current and its share
-would follow VAUX, not the reference. Its quad carries about 1/12 of a core
-side on 1/8 of the emitter area, so its drain sits about 10 mV above the core's. It shares the
-LO ladder, so its drain follows the core's drain through the LO cycle, which a switch under a
-static base at VLOCM does not.
+equals M1's. M3 is left out of it, because M3 carries only 0.1 to 3 % of M1's current at the CI
+corners (Bias operating point) and its share would follow VAUX, not the reference. Its quad
+carries about 1/12 of a core side on 1/8 of the emitter area, so its drain sits about 10 mV above
+the core's. It shares the LO ladder, so its drain follows the core's drain through the LO cycle,
+which a switch under a static base at VLOCM does not.
 
 qmix_bias holds the parts below. All PMOS mirrors have L 0.5 um and 4 um fingers at one current
 density, and the unit finger pair carries 1/7 of the reference current.
@@ -96,34 +96,41 @@ I base nets, two npn13G2 of Nx = 1 on each of BIP and BIN (Gilbert comparison, b
 Runs
 ----
 
+The sections on conversion, power-down, the bias operating point, wake at the corners and I/Q
+imbalance give the runs of commit dd5c789, with the present MGTR. Those on the third-order
+intercept, the Gilbert comparison, compression and noise give the runs made when each bench was
+built, on the first MGTR, and the present figures of those benches at the CI corners are in the
+table of the mixer before and after the change, under Transconductor in place.
+
 Conversion and supply current
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``signoff sim signoff/qmix.toml conversion --schematic`` runs benches/conversion.sp at the three CI
 corners. The RF tone is −30 dBm at 915.5 MHz, the IF 500 kHz, and the window one IF period after
-0.5 us. Each run took 84 to 110 seconds of one core (Run cost, below).
+0.5 us. The figures below are those of ``.ci/run`` on a clean clone of commit dd5c789, and the
+runs' cost is under Run cost, below.
 
 =======  =======  =======  =====  ======  ========  =========  ========
 corner   cg_i_db  cg_q_db  cg_db  idd_ma  vd_min_v  vbc_max_v  icie_min
 =======  =======  =======  =====  ======  ========  =========  ========
-tt       7.28     7.28     7.28   2.24    0.299     0.357      0.99875
-ss_cold  7.46     7.47     7.46   1.81    0.276     0.480      0.99882
-ff_hot   6.91     6.91     6.91   2.75    0.324     0.246      0.99905
+tt       7.12     7.12     7.12   2.18    0.300     0.350      0.99875
+ss_cold  7.10     7.11     7.10   1.76    0.277     0.471      0.99882
+ff_hot   7.17     7.17     7.17   2.73    0.324     0.247      0.99905
 =======  =======  =======  =====  ======  ========  =========  ========
 
 conversion_gain (6 dB or more) and supply_current (3 mA or less) are met on the schematic at the
-three corners, the least gain at ff_hot with 0.91 dB to spare and the most current at ff_hot with
-0.25 mA. Ic/Ie stays above the 0.99 of the project's row switch_current_gain.
+three corners, the least gain at ss_cold with 1.10 dB to spare and the most current at ff_hot with
+0.27 mA. Ic/Ie stays above the 0.99 of the project's row switch_current_gain.
 
-The budget of doc/analysis.rst gives 7.42 dB and 2.25 mA at tt, so the bench's gain lies 0.14 dB
-below the budget, within the 1 dB asked of it. At ff_hot the budget gives 7.17 dB and 2.78 mA
-against 6.91 dB and 2.75 mA here, and at ss_cold 7.48 dB against 7.46 dB. The budget leaves out
-the switches' emitter resistance, the drain capacitance and the LO coupling capacitors, which the
-bench holds.
+The budget of doc/analysis.rst gives 7.30, 7.14 and 7.50 dB and 2.23, 1.79 and 2.75 mA at tt,
+ss_cold and ff_hot, so the bench's gain lies 0.18, 0.04 and 0.33 dB below the budget, within the
+1 dB asked of it. The budget leaves out the switches' emitter resistance, the drain capacitance
+and the LO coupling capacitors, which the bench holds, and M1 runs 0.8 to 2.0 % under design (Bias
+operating point).
 
-The lowest drain voltage and the largest Vbc lie 26 to 31 mV and 32 to 48 mV above the budget's
-(0.270, 0.250 and 0.293 V, and 0.318, 0.432 and 0.214 V at tt, ss_cold and ff_hot), because VLOCM
-comes out 8 to 10 mV above the budget and the budget takes the base at 0.19 V peak, not the
+The lowest drain voltage and the largest Vbc lie 27 to 31 mV and 36 to 43 mV above the budget's
+(0.270, 0.250 and 0.293 V, and 0.314, 0.428 and 0.209 V at tt, ss_cold and ff_hot), because VLOCM
+comes out 6 to 10 mV above the budget and the budget takes the base at 0.19 V peak, not the
 bench's drive. The lowest Ic/Ie equals β/(β + 1) for the β of the device sweeps of the analysis
 (800, 848 and 1048 give 0.99875, 0.99882 and 0.99905), which checks that measure by a second
 computation.
@@ -132,14 +139,15 @@ Power-down current
 ^^^^^^^^^^^^^^^^^^
 
 ``signoff sim signoff/qmix.toml powerdown --schematic`` runs benches/powerdown.sp with PD high and
-the LO on, and averages the VDD current over 100 LO periods from 0.1 us.
+the LO on, and averages the VDD current over 100 LO periods from 0.1 us. The figures are those of
+``.ci/run`` on commit dd5c789.
 
 =======  ======
 corner   ipd_ua
 =======  ======
-tt       0.0033
-ss_cold  0.0003
-ff_hot   0.1242
+tt       0.0032
+ss_cold  0.0004
+ff_hot   0.1183
 =======  ======
 
 powerdown_current (2 uA or less) is met with more than 1.8 uA to spare. The start-up injector is
@@ -154,59 +162,62 @@ Bias operating point
 ^^^^^^^^^^^^^^^^^^^^
 
 ``signoff sim signoff/qmix_crossings.toml bias_op --schematic`` runs benches/bias_op.sp at all ten
-corners. The LO is on and the RF off, and the currents are averaged over 0.8 to 1.0 us, after the
-DC operating point has moved to the LO's drain voltage. The design current of M1 is the
-reference diode's current times m1_w/ref_w (24), because the reference runs at M1's density, and
-M3's is M1's times i_m3/i_m1 of cells/qmix_sizes.spice. Each run took about 40 seconds.
+corners, here on commit dd5c789. The LO is on and the RF off, and the currents are averaged over
+0.8 to 1.0 us, after the DC operating point has moved to the LO's drain voltage. The design current
+of M1 is the reference diode's current times m1_w/ref_w (24), because the reference runs at M1's
+density, and VAUX is to be 0.5625 of VGM. Each run took 35 to 47 seconds of one core.
 
-================  ========  =======  ============  =======  ============  =======  ============  ======
-corner            i_ref_ua  i_m1_ua  m1_error_pct  i_m3_ua  m3_error_pct  vlocm_v  vlocm_room_v  idd_ma
-================  ========  =======  ============  =======  ============  =======  ============  ======
-tt                40.2      960      −0.55         17.02    −2.00         0.952    0.248         2.24
-ss_cold           32.4      778      +0.03         13.76    −1.63         0.999    0.081         1.81
-ff_hot            49.5      1178     −0.82         20.94    −1.97         0.910    0.410         2.75
-ss_hot            37.2      889      −0.51         15.73    −2.10         0.893    0.187         2.07
-ff_hot_low        49.4      1174     −0.85         20.89    −1.95         0.907    0.173         2.74
-ff_cold_high      43.8      1047     −0.46         18.60    −1.70         1.019    0.301         2.45
-ss_low_passives   43.9      1048     −0.45         18.68    −1.36         1.020    0.060         2.44
-ff_high_passives  36.8      877      −0.74         15.55    −2.20         0.885    0.435         2.05
-sf                40.0      956      −0.54         16.96    −1.93         0.949    0.251         2.23
-fs                39.9      952      −0.55         16.87    −2.03         0.953    0.247         2.22
-================  ========  =======  ============  =======  ============  =======  ============  ======
+================  ========  =======  ============  =======  ==================  =======  ============  ======
+corner            i_ref_ua  i_m1_ua  m1_error_pct  i_m3_ua  vaux_law_error_pct  vlocm_v  vlocm_room_v  idd_ma
+================  ========  =======  ============  =======  ==================  =======  ============  ======
+tt                40.2      951      −1.54         7.85     +0.47               0.952    0.248         2.18
+ss_cold           32.4      771      −0.83         0.50     +0.75               0.999    0.081         1.76
+ff_hot            49.5      1164     −2.00         35.96    +0.10               0.910    0.410         2.73
+ss_hot            37.2      879      −1.54         7.33     +0.71               0.893    0.187         2.01
+ff_hot_low        49.4      1160     −2.02         35.78    +0.10               0.907    0.173         2.72
+ff_cold_high      43.8      1037     −1.43         7.06     +0.28               1.019    0.301         2.39
+ss_low_passives   43.9      1036     −1.55         0.96     +0.26               1.020    0.060         2.36
+ff_high_passives  36.8      869      −1.68         24.43    +0.60               0.885    0.435         2.04
+sf                40.0      946      −1.56         5.04     +0.45               0.949    0.251         2.17
+fs                39.9      943      −1.52         10.56    +0.49               0.953    0.247         2.17
+================  ========  =======  ============  =======  ==================  =======  ============  ======
 
-M1 stays within 0.9 % and M3 within 2.2 % of design at every corner, against 5 %, so the
-project's rows bias_m1_current and bias_m3_current hold. The reference gives 40.2 uA at tt, 1.9 %
-above the 39.5 uA of the analysis, and follows the analysis's corner ratios within 0.6 %
-(1.231 at ff_hot against 1.237, 0.806 at ss_cold against 0.802).
+M1 runs 0.8 to 2.0 % under design and VAUX within 0.75 % of its law at every corner, against 5 %
+and 1 %, so the project's rows bias_m1_current and bias_vaux_law hold. M3 carries 0.5 uA at
+ss_cold and 36 uA at ff_hot, deep in weak inversion at the cold corners as the law intends. The
+reference gives 40.2 uA at tt, 1.9 % above the 39.5 uA of the analysis, and follows the analysis's
+corner ratios within 0.6 % (1.231 at ff_hot against 1.237, 0.806 at ss_cold against 0.802).
 
 ================  =====  ======  =======  ===============  ===================  ==================  ===================
 corner            vgm_v  vaux_v  drain_v  replica_drain_v  vlocm_feed_margin_v  rc_mirror_margin_v  rc_cascode_margin_v
 ================  =====  ======  =======  ===============  ===================  ==================  ===================
-tt                0.690  0.487   0.320    0.330            0.064                0.071               0.161
-ss_cold           0.746  0.573   0.300    0.309            0.056                0.039               0.074
-ff_hot            0.635  0.401   0.342    0.354            0.035                0.096               0.260
-ss_hot            0.719  0.508   0.292    0.305            0.015                0.023               0.023
-ff_hot_low        0.634  0.401   0.340    0.352            0.022                0.075               0.040
-ff_cold_high      0.669  0.474   0.337    0.345            0.116                0.119               0.298
-ss_low_passives   0.780  0.588   0.315    0.324            0.028                0.038               0.025
-ff_high_passives  0.595  0.383   0.327    0.339            0.060                0.095               0.317
-sf                0.718  0.517   0.317    0.327            0.057                0.054               0.150
-fs                0.659  0.457   0.321    0.331            0.074                0.085               0.178
+tt                0.689  0.389   0.321    0.333            0.064                0.071               0.162
+ss_cold           0.745  0.422   0.301    0.311            0.056                0.039               0.076
+ff_hot            0.633  0.356   0.342    0.357            0.035                0.096               0.262
+ss_hot            0.717  0.406   0.294    0.308            0.015                0.023               0.025
+ff_hot_low        0.633  0.356   0.340    0.355            0.022                0.075               0.042
+ff_cold_high      0.668  0.377   0.337    0.347            0.116                0.119               0.300
+ss_low_passives   0.779  0.439   0.316    0.326            0.028                0.038               0.027
+ff_high_passives  0.594  0.336   0.327    0.342            0.060                0.095               0.318
+sf                0.716  0.405   0.318    0.330            0.057                0.054               0.152
+fs                0.658  0.372   0.322    0.334            0.074                0.085               0.180
 ================  =====  ======  =======  ===============  ===================  ==================  ===================
 
-VGM and VAUX agree with the MGTR table of doc/analysis.rst within 4 mV at every corner. The
-drain columns are means over the LO cycle, and the replica's drain lies 8 to 13 mV above the
-core's, as its lower emitter density predicts. A margin is the least of Vds less the kit's
-saturation voltage (PSP's vdss) over the window, for the devices that feed VLOCM (the N1 mirror,
-and the output device and tail of VLOCM's amplifier) and for the cascoded mirror that feeds RC.
-VLOCM sits 60 mV under VDD at ss_low_passives with its loop still in control. The least margins
-are at ss_hot, 15 mV for VLOCM's amplifier and 23 mV for RC's mirror and cascode.
+VGM agrees with the MGTR table of doc/analysis.rst to the millivolt at the CI corners, and VAUX
+within 3 mV. The drain columns are means over the LO cycle, and the replica's drain lies 9 to
+15 mV above the core's, as its lower emitter density predicts. A margin is the least of Vds less
+the kit's saturation voltage (PSP's vdss) over the window, for the devices that feed VLOCM (the N1
+mirror, and the output device and tail of VLOCM's amplifier) and for the cascoded mirror that
+feeds RC. VLOCM sits 60 mV under VDD at ss_low_passives with its loop still in control. The least
+margins are at ss_hot, 15 mV for VLOCM's amplifier and 23 and 25 mV for RC's mirror and cascode.
 
 Mismatch of the bias
 ^^^^^^^^^^^^^^^^^^^^
 
 ``signoff sim signoff/qmix.toml bias_op --schematic --samples 10 --corner tt`` draws ten
-fixed-seed mismatch samples of the whole mixer with the kit's mismatch models.
+fixed-seed mismatch samples of the whole mixer with the kit's mismatch models. They were drawn on
+the first MGTR, whose VAUX came from an M3 copy, and have not been repeated since VAUX became a
+fraction of VGM.
 
 ==================  ================  =====
 figure              range             sigma
@@ -233,14 +244,15 @@ calls its mean over the last 0.5 us the final value. t_wake_us runs from the PD 
 moment the envelope is more than 1 dB from that value. final_cg_db is the final envelope over the
 RF amplitude at the pins (over the 457 whole RF periods of the last 0.5 us), and vce_max_v the
 largest collector less emitter voltage of the 32 switch instances and the replica quad over the
-whole run. Each run took 1.5 to 2.0 minutes of one core.
+whole run. Each run took 1.5 to 2.0 minutes of one core. The figures are those of ``.ci/run`` on
+commit dd5c789.
 
 =======  =========  ===========  =========
 corner   t_wake_us  final_cg_db  vce_max_v
 =======  =========  ===========  =========
-tt       0.297      7.28         1.201
-ss_cold  0.766      7.45         1.081
-ff_hot   0.159      6.92         1.321
+tt       0.337      7.10         1.201
+ss_cold  0.767      7.07         1.081
+ff_hot   0.163      7.17         1.322
 =======  =========  ===========  =========
 
 wake_time (2 us or less) and wake_final_gain (6 dB or more) are met at the three corners. The
@@ -252,8 +264,8 @@ ss_cold. The analysis's wake model (doc/analysis.rst) gives 0.66, 0.99 and 0.45 
 corners, longer at each, because it takes VGM from VSS and 0.2 us for the reference at every
 corner.
 
-Two figures are checked by a second computation. final_cg_db comes within 0.01 dB of cg_db of the
-conversion bench at each corner (7.28, 7.46 and 6.91 dB), which measures the same gain as a DFT
+Two figures are checked by a second computation. final_cg_db comes within 0.03 dB of cg_db of the
+conversion bench at each corner (7.12, 7.10 and 7.17 dB), which measures the same gain as a DFT
 of each output instead of an envelope. vce_max_v equals the supply at each corner to within
 2 mV, as it should in power-down, where the loads hold the collectors at VDD and the pulls hold
 the emitters at VSS. In operation the largest Vce is far lower. The bench does not yet enter
@@ -314,17 +326,18 @@ at 917 MHz, so the IF is 2 MHz, and takes the I and Q tones over two IF periods 
 window is also a whole number of RF and LO periods. amplitude_db is I over Q, and
 phase_error_deg is the lead of I over Q less 90 degrees. I leads Q for an RF above the LO, and
 the post script takes the error from whichever quadrature is nearer, so swapped outputs flip both
-signs. Each run took 40 seconds of one core at tt and 54 seconds at ss_cold.
+signs. Each run took 40 seconds of one core at tt and 54 seconds at ss_cold. The figures are
+those of ``.ci/run`` on commit dd5c789.
 
 =======  ============  ===============
 corner   amplitude_db  phase_error_deg
 =======  ============  ===============
-tt       −0.0076       −0.029
-ss_cold  −0.0151       −0.068
-ff_hot   −0.0019       −0.007
+tt       −0.0098       −0.038
+ss_cold  −0.0159       −0.075
+ff_hot   −0.0045       −0.017
 =======  ============  ===============
 
-Without mismatch the schematic is balanced to within 0.02 dB and 0.07 degrees, so
+Without mismatch the schematic is balanced to within 0.02 dB and 0.08 degrees, so
 iq_amplitude_corners is met with 0.48 dB to spare, which the layout's asymmetry may use.
 
 ``signoff sim signoff/qmix.toml imbalance --schematic --samples 40 --corner tt`` draws the
@@ -333,12 +346,12 @@ specification's 40 fixed-seed mismatch samples of the whole mixer.
 ===============  ================  ======  =====  ================
 figure           range             mean    sigma  mean ± 3 sigma
 ===============  ================  ======  =====  ================
-amplitude_db     −0.190 to +0.123  +0.002  0.068  −0.202 to +0.205
-phase_error_deg  −0.116 to +0.023  −0.033  0.029  −0.121 to +0.054
+amplitude_db     −0.191 to +0.123  0.000   0.068  −0.203 to +0.202
+phase_error_deg  −0.110 to +0.016  −0.045  0.029  −0.132 to +0.043
 ===============  ================  ======  =====  ================
 
 iq_amplitude_mismatch (within ±0.5 dB at mean ± 3 sigma) is met, and the stretch row
-iq_phase_error (±2 degrees) by far. The amplitude's three sigma, 0.204 dB, matches the 0.21 dB of
+iq_phase_error (±2 degrees) by far. The amplitude's three sigma, 0.203 dB, matches the 0.21 dB of
 the budget in doc/analysis.rst for four instances a switch with the rppd loads. That budget
 takes the kit's 10 % area sigma for every npn13G2 instance and the 0.50 % load sigma, so the
 Monte Carlo agrees with the model that sized the quads. The phase spread, which the budget could
@@ -439,8 +452,8 @@ design                                   tt       ss_cold  ff_hot   run
 first MGTR, M3 4.8 um, VAUX from a copy  16.52    22.28    14.05    commit 0b87291's cells
 M3 14 um, VAUX 0.5825 of VGM, follower   23.0     21.3     19.8     attempt 1, not kept
 M3 14 um, VAUX 0.5825 of VGM, divider    22.2     25.9     19.0     attempt 2, not kept
-M3 16 um, VAUX 0.5625 of VGM, divider    21.03    21.45    20.97    attempt 3, commit 3024173
-attempt 3 with M3's gates on VSS         13.79    15.20    12.59    the fault's patch on 3024173
+M3 16 um, VAUX 0.5625 of VGM, divider    21.03    21.45    20.97    attempt 3, commit dd5c789
+attempt 3 with M3's gates on VSS         13.79    15.20    12.59    the fault's patch on dd5c789
 =======================================  =======  =======  =======  ===============================
 
 All figures are gm_iip3_dbm in dBm from the command above, the attempts on the work tree of the
@@ -479,8 +492,8 @@ gives 21.07 dBm from the source currents, which also carry the drains' capacitiv
 
 The seven crossings and ten fixed-seed samples at tt are measured, not gated
 (``signoff sim signoff/qmix_crossings.toml gm_iip3 --schematic`` and ``signoff sim
-signoff/qmix.toml gm_iip3 --schematic --corner tt --samples 10``, on commit 3024173, the samples
-read again by the post script of the next commit, whose floor bins leave out 908 and 910 MHz).
+signoff/qmix.toml gm_iip3 --schematic --corner tt --samples 10``, on commit dd5c789). The
+crossings run also gave the CI corners' figures of the table above to the hundredth of a dB.
 
 ================  ===========
 crossing          gm_iip3_dbm
@@ -515,13 +528,17 @@ the bench now takes its floor from 930 and 932 MHz alone. The nominal figures at
 do not change.
 
 The mixer before and after the change, from ``.ci/run`` on clean clones held to two cores: before
-on commit b08f8e3 (the first MGTR), after on commit 3024173. gilbert at ss_cold and one of the
-forty imbalance samples (sample 15) did not find their operating point on 3024173. The operating
-point of the present bias block is fragile under mismatch: op-only copies of the 69 CI decks of
-that run (all but powerdown) lost one to four operating points with no shunt or with ``rshunt`` of
-7e11, 1e12, 3e12 and 5e12 ohm, each on other seeds, and none with 5e11 or 2e12. [spice] options
-carries ``rshunt=2e12``, which moved powerdown's ipd_ua by at most 0.07 nA at the CI corners. The
-defined start-up state that a robust operating point needs belongs to the second bias block.
+on commit b08f8e3 (the first MGTR), after on commit dd5c789. The first CI run of the present
+cells, on a commit without ``rshunt`` that did not land, found no operating point for gilbert at
+ss_cold and for one of the forty imbalance samples (sample 15). The operating point of the
+present bias block is fragile under mismatch: op-only copies of the 69 CI decks of that run (all
+but powerdown) lost one to four operating points with no shunt or with ``rshunt`` of 7e11, 1e12,
+3e12 and 5e12 ohm, each on other seeds, and none with 5e11 or 2e12. [spice] options carries
+``rshunt=2e12``, which moved powerdown's ipd_ua by at most 0.07 nA at the CI corners. On dd5c789
+every run has its figure, but gilbert at ss_cold still reaches its operating point only through
+ngspice's transient operating point, after gmin and source stepping fail, and signoff notes that a
+node may float there. The defined start-up state that a robust operating point needs belongs to
+the second bias block.
 
 ===============================  =========================  ========================
 figure                           before, tt/ss_cold/ff_hot  after, tt/ss_cold/ff_hot
@@ -531,8 +548,8 @@ conversion idd_ma (mA)           2.24 / 1.81 / 2.75         2.18 / 1.76 / 2.73
 twotone iip3_dbm (dBm)           14.61 / 16.37 / 13.25      22.85 / 15.24 / 17.58
 compression p1db_dbm (dBm)       −1.29 / −2.17 / −0.32      −0.91 / −1.74 / −0.35
 noise nf_ssb_db (dB)             16.91 / 16.11 / 17.70      17.00 / 16.15 / 17.52
-gilbert cg_advantage_db (dB)     2.83 / 2.88 / 2.79         2.75 / no figure / 2.66
-wake t_wake_us (us)              0.30 / 0.77 / 0.16         0.34 / 0.79 / 0.16
+gilbert cg_advantage_db (dB)     2.83 / 2.88 / 2.79         2.75 / 2.85 / 2.66
+wake t_wake_us (us)              0.30 / 0.77 / 0.16         0.34 / 0.77 / 0.16
 wake vce_max_v (V)               1.201 / 1.081 / 1.321      1.201 / 1.081 / 1.322
 imbalance amplitude_db (dB)      −0.008 / −0.015 / −0.002   −0.010 / −0.016 / −0.005
 iip2 iip2_dbm, least of 8 (dBm)  44.81                      42.76
@@ -565,11 +582,13 @@ window, where an untapered DFT is clean, the solved and untapered products of th
 samples agreed within 0.05 dB in five samples and within 0.6 dB in the two whose fifth-order
 products break the empty-bin assumption.
 
-``signoff sim signoff/qmix.toml twotone --schematic --corner tt --samples 8`` on commit 3024173
-refuses all eight samples. At −25 dBm a tone the present MGTR puts IM3 only 7 to 18 dB over the
-nominal floor of −103.3 dBc, which is the bias still settling beside the product bins, not a
-numerical floor. The figure at −15 dBm alone, referred to −15 dBm, is below, against the first
-MGTR's two-level figures on the same seeds, on commit 0b87291.
+``signoff sim signoff/qmix.toml twotone --schematic --corner tt --samples 8`` on commit dd5c789
+refuses all eight samples. At −25 dBm a tone the present MGTR puts the products between 2.7 dB
+under and 19.2 dB over the nominal floor of −103.3 dBc, which is the bias still settling beside the
+product bins, not a numerical floor. The figure at −15 dBm alone, referred to −15 dBm, and the IM5
+products (100 kHz and 1.1 MHz, untapered in the second window) were read from the same records by
+studies/twotone_levels/read.py. They are below, against the first MGTR's two-level figures on the
+same seeds, on commit 0b87291.
 
 ======  ===================  ==========================  ==============================
 sample  first MGTR (dBm)     present, −15 dBm alone      IM5 under IM3, present (dB)
@@ -594,10 +613,11 @@ nominal and draws 2.73 mA, and the IF tone's third harmonic rises from −66 to 
 distortion comes from the switches' headroom under the bias block's mismatch, which the second bias
 block is to mend (miss:iip3_mismatch, miss:bias_mismatch).
 
-The one-level rule was tried on the CI corners of commit 3024173 (``.ci/run`` on a clean clone)
-and the samples above. With −15 dBm alone the figure differs from the two-level one by −0.09,
-+1.23 and +0.20 dB at tt, ss_cold and ff_hot, and the IM5 products stand only 19 and 29 dB under
-IM3 at tt and ss_cold. It misses the 0.2 dB that the plan asked, so the bench keeps two levels.
+The one-level rule was tried on the CI corners of commit dd5c789 (the twotone records of
+``.ci/run`` on a clean clone, read by studies/twotone_levels/read.py) and on the samples above.
+With −15 dBm alone the figure differs from the two-level one by −0.09, +1.23 and +0.20 dB at tt,
+ss_cold and ff_hot, and the IM5 products stand only 19 and 29 dB under IM3 at tt and ss_cold. The
+rule needs agreement within 0.2 dB at every corner and sample, so the bench keeps two levels.
 
 Second-order intercept
 ^^^^^^^^^^^^^^^^^^^^^^
@@ -1062,26 +1082,27 @@ The noise bench's static transients at 16 us with forty bins to 20 MHz took the 
 were not taken.
 
 The transconductor check and the present MGTR came after that run. ``.ci/run`` on a clean clone of
-commit 3024173, held to two cores with an empty HOME, took 67 min 56 s (4,076 s), while studies and
-sample runs of this change ran on the machine's six other cores, so the time may be high. The spec
-check took 3,623 s, DRC 277 s, pytest 286 s beside it, and the fault mgtr_aux_removed 429 s for
-``make gm-check`` on a clean and on a patched copy, six gm_iip3 runs. ``make gm-check`` itself ran
-beside the spec check. The bench runs, from the file times as above:
+commit dd5c789, held to two cores with an empty HOME, took 69 min 31 s (4,171 s). For its first
+45 minutes the gm_iip3 crossings and samples and the twotone samples of this change ran on the
+machine's six other cores, so the time may be high. The spec check took 3,741 s, DRC 264 s, pytest
+359 s beside it, and the fault mgtr_aux_removed 404 s for ``make gm-check`` on a clean and on a
+patched copy, six gm_iip3 runs. ``make gm-check`` itself ran beside the spec check. The bench runs,
+from the file times as above:
 
 ===========  ========================  ===
 bench        runs                      s
 ===========  ========================  ===
-conversion   tt, ss_cold, ff_hot       235, 298, 218
-gm_iip3      tt, ss_cold, ff_hot       282, 370, 187
-twotone      tt, ss_cold, ff_hot       773, 894, 662
-compression  tt, ss_cold, ff_hot       152, 195, 146
-iip2         8 samples at tt           741 in all
-imbalance    tt, ss_cold, ff_hot       38, 51, 40
-imbalance    40 samples at tt          1,553 in all
-wake         tt, ss_cold, ff_hot       94, 115, 88
+conversion   tt, ss_cold, ff_hot       253, 274, 196
+gm_iip3      tt, ss_cold, ff_hot       286, 368, 173
+twotone      tt, ss_cold, ff_hot       802, 926, 677
+compression  tt, ss_cold, ff_hot       142, 192, 148
+iip2         8 samples at tt           687 in all
+imbalance    tt, ss_cold, ff_hot       42, 56, 43
+imbalance    40 samples at tt          1,596 in all
+wake         tt, ss_cold, ff_hot       88, 116, 86
 powerdown    tt, ss_cold, ff_hot       7 each
-gilbert      tt, ss_cold, ff_hot       155, 3 (no operating point), 144
-noise        tt, ss_cold, ff_hot       175, 238, 167
+gilbert      tt, ss_cold, ff_hot       153, 197, 149
+noise        tt, ss_cold, ff_hot       163, 225, 167
 ===========  ========================  ===
 
 The conversion and gm_iip3 runs shared the two cores with pytest and with each other at the start,
@@ -1311,19 +1332,25 @@ to the nets and no nodes. That factor is assumed and must be measured when the l
      - runs
      - CPU-minutes
    * - spec check as it stands
-     - measured at commit 376428e above, with the gilbert and noise benches
-     - 116
+     - measured at commit dd5c789 above, with the present MGTR (7,399 s of bench runs)
+     - 123
+   * - transconductor check
+     - ``make gm-check``, three gm_iip3 runs (827 s at dd5c789)
+     - 14
+   * - fault mgtr_aux_removed
+     - ``make gm-check`` on a clean and a patched copy, six gm_iip3 runs (404 s on two cores at
+       dd5c789), on the schematic after the layout too
+     - 13
    * - wake with the power-down edge
      - 1 us more at each corner
      - 2
    * - every bench on the extracted netlist
-     - 0.2 times the 118 CPU-minutes above
-     - 24
+     - 0.2 times the 123 CPU-minutes above
+     - 25
    * - faults that simulate, on the extracted netlist
      - npn_half_emitter and switch_half_area (iq_amplitude_corners, three imbalance runs, 2 each),
        wake_cap_tenfold and pd_pull_reversed (wake_time and hbt_vce, three wake runs with the edge,
-       7 each) and startup_ungated (powerdown_current, 0.4), times 1.2. mgtr_aux_removed runs only
-       with ``--release``.
+       7 each) and startup_ungated (powerdown_current, 0.4), times 1.2
      - 22
    * - faults in the layout
      - load_short (lvs), guard_ring_deleted (the layout check) and spacing_cut (drc of the core),
@@ -1343,15 +1370,15 @@ to the nets and no nodes. That factor is assumed and must be measured when the l
      - 3
    * - total
      -
-     - 204
+     - 239
 
-The plan does not fit. 204 CPU-minutes are about 102 minutes on two cores, 42 minutes past the 60
-that CI allows, and the spec check alone on the extracted netlist (139 CPU-minutes) is past the
-120 CPU-minutes that two cores give in an hour. The largest parts are the twotone runs (36
-CPU-minutes, 43 extracted), the 43 imbalance runs (30, 35 extracted) and the noise and gilbert
-benches (10 and 8, 12 and 10 extracted). The fault mgtr_aux_removed would have added 35
-CPU-minutes, 42 extracted, for a fault that no row catches, so it runs only with ``--release``. No other change within the bounds of the
-study above was found that saves more than a few percent: a reltol of 2e-3 took 1 to 2 % fewer
+The plan does not fit. 239 CPU-minutes are about 120 minutes on two cores, 60 minutes past the 60
+that CI allows, and the spec check alone on the extracted netlist (148 CPU-minutes) is past the
+120 CPU-minutes that two cores give in an hour. The largest parts are the twotone runs (40
+CPU-minutes, 48 extracted), the 43 imbalance runs (29, 35 extracted) and the noise and gilbert
+benches (9 and 8, 11 and 10 extracted), from the runs at dd5c789. The transconductor check and its
+fault add 27 CPU-minutes, which replace the 35 that the fault would have cost on twotone. No other
+change within the bounds of the study above was found that saves more than a few percent: a reltol of 2e-3 took 1 to 2 % fewer
 iterations (conversion at the three corners, imbalance at tt and ss_cold, all within the bounds)
 and was not taken, because the twotone figures move with the tolerance (the plan gives +13.7 dBm
 at the default reltol and +14.9 dBm at 1e-5, at tt).
