@@ -94,7 +94,7 @@ Findings on the plan
        0.21 dB at three sigma with four instances and 0.38 dB with one on a quasi-static model
        with the kit's sigmas. Spec row iq_amplitude_mismatch on bench imbalance
        (``signoff sim signoff/qmix.toml imbalance --schematic --samples 40 --corner tt``), run in CI
-       by ``signoff run signoff/qmix.toml``: sigma 0.068 dB, mean ± 3 sigma −0.20 to +0.21 dB, against
+       by ``signoff run signoff/qmix.toml``: sigma 0.068 dB, mean ± 3 sigma −0.20 to +0.20 dB, against
        0.21 dB in the budget (doc/prelayout.rst). The fault npn_half_emitter is not built yet.
    * - 7
      - Removing the MGTR auxiliary device does not break IIP3.
@@ -107,7 +107,7 @@ Findings on the plan
        CI corners, which M1 alone cannot reach, and that check catches the fault.
      - ``make gm-check``, the transconductor's in-place IIP3 (bench gm_iip3 at the CI corners,
        +20 dBm or more), run in CI by ``make test``: 21.03, 21.45 and 20.97 dBm at tt, ss_cold and
-       ff_hot, and 13.79, 15.20 and 12.59 dBm with M3's gates on VSS, so the fault
+       ff_hot, and 13.79, 15.20 and 12.59 dBm with M3's gates on VSS on commit dd5c789, so the fault
        mgtr_aux_removed is a [[fault]] of that command and is caught (doc/prelayout.rst,
        transconductor in place). The twotone figures with and without the first M3 (14.61, 16.37,
        13.25 against 12.64, 13.23, 11.97 dBm) show why no spec row can catch it.
