@@ -41,7 +41,7 @@ XRBQP VLOCM BQP VSS rhigh w=0.5u l={rbase_l}
 XRBIN VLOCM BIN VSS rhigh w=0.5u l={rbase_l}
 XRBQN VLOCM BQN VSS rhigh w=0.5u l={rbase_l}
 
-* bias replica: one finger of M1 under one npn13G2 of Nx = 1 a switch; M3 carries 1 to 4 % of M1's
+* bias replica: one finger of M1 under one npn13G2 of Nx = 1 a switch; M3 carries at most 3 % of M1's
 * current and is left out, so the mirror into RC sets M1 alone
 XM1R RD RC VSS VSS sg13_lv_nmos w={m1_w/m1_ng} l={m_l} ng=1
 XQRI RC BIP RD VSS npn13G2 Nx=1 le=0.9u we=0.07u
