@@ -6,6 +6,7 @@ import pytest
 
 from conftest import ROOT
 from henquad import measure
+from test_bench_posts import garble, leg, write
 
 specification = importlib.util.spec_from_file_location("twotone_levels", ROOT / "studies" / "twotone_levels" / "read.py")
 levels = importlib.util.module_from_spec(specification)
@@ -14,10 +15,6 @@ specification.loader.exec_module(levels)
 TIME = np.linspace(0.45e-6, 20.8e-6, 101751)
 STEP = 10.65e-6
 RF = (915.5e6, 915.7e6)
-
-
-def leg(dbm):
-    return math.sqrt(200e-3 * 10 ** (dbm / 10))
 
 
 def record(folder, im3=None, im5=None, fundamental=0.1):
@@ -40,9 +37,7 @@ def record(folder, im3=None, im5=None, fundamental=0.1):
                   + stepped(fifth[0], 50) * wave(100e3, shift) + stepped(fifth[1], 50) * wave(1.1e6, shift))
         columns[name_p] = 0.7 + output / 2
         columns[name_n] = 0.7 - output / 2
-    names = ["time", *columns]
-    np.savetxt(folder / "twotone.txt", np.column_stack([TIME, *columns.values()]), fmt="% .8e",
-               header=" " + " ".join(name.ljust(15) for name in names), comments="")
+    write(folder / "twotone.txt", TIME, columns)
     return folder
 
 
@@ -80,10 +75,6 @@ def test_a_missing_record_is_refused(tmp_path):
 
 def test_a_garbled_record_is_refused(tmp_path):
     folder = record(tmp_path / "tt")
-    lines = (folder / "twotone.txt").read_text().splitlines()
-    fields = lines[500].split()
-    fields[2] = "overflow"
-    lines[500] = " ".join(fields)
-    (folder / "twotone.txt").write_text("\n".join(lines) + "\n")
+    garble(folder / "twotone.txt", 500)
     with pytest.raises(measure.MeasureError):
         levels.figures(folder)
