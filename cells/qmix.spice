@@ -6,6 +6,6 @@
 .include qmix_bias.spice
 
 .subckt qmix VDD VSS PD RFP RFN LOIP LOQP LOIN LOQN IFIP IFIN IFQP IFQN
-XCORE VDD VSS RFP RFN LOIP LOQP LOIN LOQN IFIP IFIN IFQP IFQN VGM VAUX VLOCM RC RD DP DN BIP BQP BIN BQN qmix_core
+XCORE VDD VSS PD RFP RFN LOIP LOQP LOIN LOQN IFIP IFIN IFQP IFQN VGM VAUX VLOCM RC RD DP DN BIP BQP BIN BQN qmix_core
 XBIAS VDD VSS PD VGM VAUX VLOCM RC qmix_bias
 .ends qmix

@@ -1,6 +1,6 @@
 * qmix_core: shared MGTR transconductor, two switching quads, rppd loads, and the bias replica on the LO ladder
 
-.subckt qmix_core VDD VSS RFP RFN LOIP LOQP LOIN LOQN IFIP IFIN IFQP IFQN VGM VAUX VLOCM RC RD DP DN BIP BQP BIN BQN
+.subckt qmix_core VDD VSS PD RFP RFN LOIP LOQP LOIN LOQN IFIP IFIN IFQP IFQN VGM VAUX VLOCM RC RD DP DN BIP BQP BIN BQN
 * transconductor, P side
 XC1P RFP G1P cap_cmim w={crf1_side} l={crf1_side}
 XC3P RFP G3P cap_cmim w={crf3_side} l={crf3_side}
@@ -40,6 +40,12 @@ XRBIP VLOCM BIP VSS rhigh w=0.5u l={rbase_l}
 XRBQP VLOCM BQP VSS rhigh w=0.5u l={rbase_l}
 XRBIN VLOCM BIN VSS rhigh w=0.5u l={rbase_l}
 XRBQN VLOCM BQN VSS rhigh w=0.5u l={rbase_l}
+
+* power-down clamps: PD high holds M1's drains at VSS, so that the LO cannot pump them below VSS
+* through the base-emitter capacitance once the switches and M1 stop conducting, and Vce stays at
+* VDD (hbt_vce over the wake bench's second PD edge); off in operation
+XMCP DP PD VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMCN DN PD VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * bias replica: a sixth of M1 in two of its fingers, under one npn13G2 of Nx = 2 a switch; M3 carries under 1 %
 * of M1's current and is left out, so the mirror into RC sets M1 alone

@@ -223,19 +223,22 @@ def test_bias_refuses_a_missing_file(tmp_path):
 
 
 # wake.py
-WAKE_TIME = np.concatenate((np.arange(0, 2.45e-6, 1e-9), np.arange(2.45e-6, 3e-6, STEP), [3e-6]))
+WAKE_TIME = np.concatenate((np.arange(0, 2.45e-6, 1e-9), np.arange(2.45e-6, 3e-6, STEP), np.arange(3e-6, 4e-6, 1e-9),
+                            [4e-6]))
 WAKE_CASES = tomllib.loads((ROOT / "tests/cases/wake/cases.toml").read_text())
 
 
-def wake_record(folder, wakes=True, pd_falls=True, asleep_db=-40.0, bump_db=0.0, bump_at_us=1.8, final=0.04,
-                rf=0.0141, dc_fraction=0.0, refused=None, t_wake_us=None, miss=None):
+def wake_record(folder, wakes=True, pd_falls=True, pd_rises=True, asleep_db=-40.0, bump_db=0.0, bump_at_us=1.8,
+                final=0.04, after_db=-40.0, rf=0.0141, dc_fraction=0.0, refused=None, t_wake_us=None, miss=None):
     """Writes wake.txt; the envelope follows cases.toml, and I and Q are in quadrature at 500 kHz."""
     time = WAKE_TIME
     micro = time * 1e6
     asleep = time < 0.2e-6 + 0.5e-9
+    again = (time > 3e-6 + 0.5e-9) if pd_rises else np.zeros_like(asleep)
     ramp = np.clip(-10 + 10 * (micro - 0.2), -10, 0)
     bump = bump_db * np.clip(1 - abs(micro - bump_at_us) / 0.2, 0, None)
     level = np.where(asleep, asleep_db, ramp + bump) if wakes else np.full_like(time, asleep_db)
+    level = np.where(time > 3e-6 + 0.5e-9, after_db, level)
     envelope = final * 10 ** (level / 20)
     phase = 2 * np.pi * IF_FREQUENCY * time
     steady = lambda value: np.full_like(time, value)
@@ -243,13 +246,13 @@ def wake_record(folder, wakes=True, pd_falls=True, asleep_db=-40.0, bump_db=0.0,
     # a differential DC offset that grows with the gain, equal on I and Q
     in_phase = envelope * (np.cos(phase) + dc_fraction / 2 ** 0.5)
     quadrature = envelope * (np.sin(phase) + dc_fraction / 2 ** 0.5)
-    columns = {"v(pd)": np.where(asleep, 1.2, 0.0) if pd_falls else steady(1.2),
+    columns = {"v(pd)": np.where(asleep | again, 1.2, 0.0) if pd_falls else steady(1.2),
                "v(ifip)": 0.6 + in_phase / 2, "v(ifin)": 0.6 - in_phase / 2,
                "v(ifqp)": 0.6 + quadrature / 2, "v(ifqn)": 0.6 - quadrature / 2,
                "v(rfp)": 0.3 + rf / 2 * np.cos(2 * np.pi * RF_FREQUENCY * time),
                "v(rfn)": 0.3 - rf / 2 * np.cos(2 * np.pi * RF_FREQUENCY * time),
                "v(xdut.dp)": steady(0.3), "v(xdut.dn)": steady(0.3), "v(xdut.rc)": steady(0.9),
-               "v(xdut.rd)": steady(0.3)}
+               "v(xdut.rd)": steady(0.3), "i(vdd)": np.where(asleep | again, -0.4e-6, -2e-3)}
     write(folder / "wake.txt", time, columns)
     return columns
 
@@ -275,15 +278,41 @@ def test_wake_case(tmp_path, case):
         assert result["vce_max_v"] == pytest.approx(0.6, abs=1e-3)
 
 
-@pytest.mark.parametrize("collector, emitter", [("v(ifqn)", "v(xdut.dp)"), ("v(xdut.rc)", "v(xdut.rd)")])
-def test_vce_max_is_the_worst_switch(tmp_path, collector, emitter):
+@pytest.mark.parametrize("collector, emitter, at", [("v(ifqn)", "v(xdut.dp)", 2.2e-6), ("v(xdut.rc)", "v(xdut.rd)", 2.2e-6),
+                                                    ("v(ifip)", "v(xdut.dn)", 3.1e-6)])
+def test_vce_max_is_the_worst_switch(tmp_path, collector, emitter, at):
     columns = wake_record(tmp_path)
-    moment = np.argmin(abs(WAKE_TIME - 2.2e-6))
+    moment = np.argmin(abs(WAKE_TIME - at))
     columns[collector][moment] += 0.5
     columns[emitter][moment] -= 0.4
     write(tmp_path / "wake.txt", WAKE_TIME, columns)
-    peak = 1.2 if collector == "v(ifqn)" else 1.5
+    peak = 1.5 if collector == "v(xdut.rc)" else 1.2
     assert figures(run("wake.py", tmp_path))["vce_max_v"] == pytest.approx(peak, abs=0.03)
+
+
+# the lowest drain after the second edge, the lower of the two in either order; a dip before the edge
+# is not counted
+@pytest.mark.parametrize("dp, dn, lowest", [(-0.19, -0.05, -0.19), (-0.05, -0.19, -0.19)])
+def test_drain_min_is_the_lower_drain_after_the_edge(tmp_path, dp, dn, lowest):
+    columns = wake_record(tmp_path)
+    after = np.argmin(abs(WAKE_TIME - 3.2e-6))
+    columns["v(xdut.dp)"][after] = dp
+    columns["v(xdut.dn)"][after + 1] = dn
+    columns["v(xdut.dp)"][np.argmin(abs(WAKE_TIME - 2.0e-6))] = -0.5
+    write(tmp_path / "wake.txt", WAKE_TIME, columns)
+    assert figures(run("wake.py", tmp_path))["drain_min_v"] == pytest.approx(lowest, abs=1e-6)
+
+
+# the current in power-down after operation is the mean over 3.8 to 4 us: 0.4 uA there, by hand; a
+# pulse of 10 uA for 20 ns inside the window adds 10 * 20 / 200 = 1.0 uA, and one before it nothing
+@pytest.mark.parametrize("pulse_at, expected", [(None, 0.4), (3.9e-6, 1.4), (3.5e-6, 0.4)])
+def test_current_after_the_edge_by_hand(tmp_path, pulse_at, expected):
+    columns = wake_record(tmp_path)
+    if pulse_at is not None:
+        inside = (WAKE_TIME >= pulse_at) & (WAKE_TIME < pulse_at + 20e-9)
+        columns["i(vdd)"] = np.where(inside, columns["i(vdd)"] - 10e-6, columns["i(vdd)"])
+    write(tmp_path / "wake.txt", WAKE_TIME, columns)
+    assert figures(run("wake.py", tmp_path))["ipd_after_ua"] == pytest.approx(expected, abs=0.01)
 
 
 @pytest.mark.parametrize("rf, accepted", [(1.1e-3, True), (0.9e-3, False)])
@@ -298,12 +327,19 @@ def test_wake_needs_an_rf_tone_at_the_pins(tmp_path, rf, accepted):
 
 def test_wake_refuses_a_short_record(tmp_path):
     columns = wake_record(tmp_path)
-    keep = WAKE_TIME < 2.9e-6
+    keep = WAKE_TIME < 3.9e-6
     write(tmp_path / "wake.txt", WAKE_TIME[keep], {name: values[keep] for name, values in columns.items()})
     refused(run("wake.py", tmp_path), "t_wake_us")
 
 
 def test_wake_refuses_a_missing_file(tmp_path):
+    refused(run("wake.py", tmp_path), "t_wake_us")
+
+
+def test_wake_refuses_a_record_without_the_current(tmp_path):
+    columns = wake_record(tmp_path)
+    del columns["i(vdd)"]
+    write(tmp_path / "wake.txt", WAKE_TIME, columns)
     refused(run("wake.py", tmp_path), "t_wake_us")
 
 

@@ -48,3 +48,21 @@ refused = "no settling time"
 dc_fraction = 0.16
 t_wake_us = 0.90055
 miss = "wake_dc_offset"
+
+# PD rises again at 3 us and the envelope falls 40 dB at once: the wake time and the final gain are
+# taken before that edge, so they are those of settles_just_inside
+[second_edge_after_settling]
+bump_db = 0.98
+after_db = -40.0
+t_wake_us = 0.90055
+
+# the envelope rises 6 dB after the second edge, as a mixer that does not power down would not, and
+# the wake figures still end at the edge
+[second_edge_loud]
+after_db = 6.0
+t_wake_us = 0.90055
+
+# PD never rises again, so the record does not hold power-down entered from operation
+[pd_not_raised_again]
+pd_rises = false
+refused = "v(pd)"
