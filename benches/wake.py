@@ -18,8 +18,12 @@ POWERDOWN_BELOW_DB = 20.0
 # the deck drives 14 mV at the pins
 RF_FLOOR = 1e-3
 
-# M1's drains, which float once the switches stop conducting
+# M1's drains, which float once the switches stop conducting unless they are clamped; a drain whose
+# mean over the last 0.1 us differs by more than 1 mV from its mean over the 0.1 us before is still
+# moving, and the record's end is then not the settled power-down
 DRAINS = ("v(xdut.dp)", "v(xdut.dn)")
+DRIFT_WINDOW = 0.1e-6
+DRIFT_MAX = 1e-3
 
 # collector and emitter of every switching npn13G2: each IF net is a collector in both quads, and the
 # replica quad, whose bases share the LO nets, sits between RC and RD
@@ -67,6 +71,12 @@ def main(folder):
     vce = {f"{collector}-{emitter}": measure.maximum(time, waves[collector] - waves[emitter], 0.0, STOP)
            for collector, emitter in COLLECTOR_EMITTER}
     drain = {name: measure.minimum(time, waves[name], PD_RISE, STOP) for name in DRAINS}
+    for name in DRAINS:
+        late = measure.mean(time, waves[name], STOP - DRIFT_WINDOW, STOP)
+        earlier = measure.mean(time, waves[name], STOP - 2 * DRIFT_WINDOW, STOP - DRIFT_WINDOW)
+        if not abs(late - earlier) <= DRIFT_MAX:
+            raise measure.MeasureError(f"{name} moves {1e3 * (late - earlier):.3g} mV over the last"
+                                       f" {DRIFT_WINDOW * 1e6:g} us, so the power-down is not settled at the end")
     current = -measure.mean(time, waves["i(vdd)"], STOP - ASLEEP_AGAIN, STOP)
     return {"t_wake_us": 1e6 * (settled - PD_FALL), "final_cg_db": measure.db20(final / rf),
             "vce_max_v": measure.highest(vce)[1], "drain_min_v": measure.lowest(drain)[1],

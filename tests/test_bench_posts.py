@@ -315,6 +315,23 @@ def test_current_after_the_edge_by_hand(tmp_path, pulse_at, expected):
     assert figures(run("wake.py", tmp_path))["ipd_after_ua"] == pytest.approx(expected, abs=0.01)
 
 
+# a drain falling 0.9 mV or 1.1 mV per 0.1 us after the second edge, on either side: the means of two
+# 0.1 us windows of a ramp differ by its fall over 0.1 us
+@pytest.mark.parametrize("name", ["v(xdut.dp)", "v(xdut.dn)"])
+@pytest.mark.parametrize("fall_mv, accepted", [(0.9, True), (1.1, False)])
+def test_wake_refuses_a_drain_still_moving(tmp_path, name, fall_mv, accepted):
+    columns = wake_record(tmp_path)
+    after = WAKE_TIME > 3e-6
+    columns[name] = np.where(after, 0.3 - fall_mv * 1e-3 * (WAKE_TIME - 3e-6) / 0.1e-6, columns[name])
+    write(tmp_path / "wake.txt", WAKE_TIME, columns)
+    done = run("wake.py", tmp_path)
+    if accepted:
+        assert figures(done)["drain_min_v"] == pytest.approx(0.3 - fall_mv * 1e-3 * 10, abs=1e-5)
+    else:
+        refused(done, "t_wake_us")
+        assert "not settled" in done.stderr
+
+
 @pytest.mark.parametrize("rf, accepted", [(1.1e-3, True), (0.9e-3, False)])
 def test_wake_needs_an_rf_tone_at_the_pins(tmp_path, rf, accepted):
     wake_record(tmp_path, rf=rf)
