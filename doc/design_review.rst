@@ -184,7 +184,9 @@ the part that covers it exists.
        current and the load drop above those of ss_cold at the same supply.
      - Every binding row runs at all seven crossings on the schematic before the mixer layout
        starts, and again on the extracted netlist before the corners close.
-     - the crossings study in doc/crossings.rst; miss:review_crossings_shortest until then.
+     - ``signoff run signoff/qmix_crossings.toml --only spec`` on the schematic of commit
+       18f120b, every binding row at the ten corners (doc/crossings.rst). The extracted run stays
+       on signoff/pending (unbuilt:study:crossings).
    * - 3
      - No bench enters power-down from operation, so hbt_vce can pass without its riskiest edge.
      - case3_ff_hot.sp, one side at ff_hot with ideal bias sources released at PD and 2 um nmos
@@ -193,7 +195,8 @@ the part that covers it exists.
        power-down held Vce at 1.374 V, above the 1.32 V of the plan's budget.
      - The wake bench also raises PD after its settled interval, with LO and RF on, and
        vce_max_v is taken over that edge too. The wake-time and final-gain windows end before it.
-     - bench wake and spec row hbt_vce; miss:review_pd_entry_vce until then.
+     - bench wake, with its second PD edge, and spec row hbt_vce at the ten corners in the same
+       run: 1.342 V or less, 1.341 V at ff_hot (doc/crossings.rst).
 
 Review of the changes
 ---------------------
@@ -257,7 +260,8 @@ built yet.
        whether a miss blocks the layout or when the extracted run is repeated.
      - doc/crossings.rst records the netlist and the time of each run. A miss on the schematic is
        mended before the mixer layout starts, and the extracted run is repeated after any later
-       change to the layout or the bias netlist.
+       change to the layout or the bias netlist. The schematic run took 306 CPU-minutes with the
+       40-sample rows at tt only.
    * - R6
      - 3
      - serious
@@ -267,22 +271,27 @@ built yet.
      - The bias block fixes the order of the pulls, so that the M1 gate does not fall ahead of
        the switch bases. The wake bench with its PD edge runs at ff_cold_high before the layout,
        as a case to mend, and prints the lowest drain after the edge. A fault with the pull order
-       reversed comes with the bias layout. Listed as miss:review_pd_edge_ff_cold_high.
+       reversed comes with the bias layout. Mended instead by PD-gated clamps on DP and DN: the
+       wake bench at ff_cold_high gives 1.342 V and a lowest drain of −0.3 mV after the edge
+       (1.357 V and −36.9 mV without the clamps). Reversing the pulls on the unclamped second
+       block gave 1.346 V (doc/crossings.rst).
    * - R7
      - 3
      - moderate
      - The drain recovered over about 1.4 us after the edge, and a final-value window or settling
        search that runs past the edge would report the edge as the wake time.
-     - The wake bench keeps at least 1 us after the edge and fails when the drain is still moving
-       at its end. Its post script stops both windows at the edge, and a case in tests/cases with
-       a second edge checks that.
+     - The wake bench keeps 1 us after the edge and refuses a record whose drain moves by more
+       than 1 mV between its last two 0.1 us. Its post script stops both windows at the edge, and
+       the cases of tests/cases/wake/cases.toml with a second edge check that
+       (tests/test_bench_posts.py).
    * - R8
      - 3
      - moderate
      - No bench shows that the reference stops and no leakage path stays open after power-down
        is entered from operation.
-     - The wake bench also prints the mean VDD current over a late window after its PD edge,
-       held to the 2 uA of powerdown_current.
+     - The wake bench also prints the mean VDD current over the last 0.2 us after its PD edge,
+       held to the 2 uA of powerdown_current by the project's row powerdown_after_operation: 0.36
+       uA or less at the ten corners (doc/crossings.rst).
 
 Review of the bias block as drawn
 ---------------------------------
@@ -580,3 +589,26 @@ block answers are covered as follows.
        signoff/qmix.toml --only spec`` on eight cores), about 57 minutes of two cores before
        pytest, the transconductor check and its fault, so CI still runs past 60 minutes on two
        cores (miss:ci_time).
+
+Findings 11 and 12 of the plan's second review are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - finding
+     - case
+     - cover
+   * - 11
+     - The crossings ran only the shortest bench, after layout.
+     - ``signoff run signoff/qmix_crossings.toml --only spec`` on the schematic of 18f120b: every
+       binding row at the ten corners, all met where measured; the twotone bench refuses
+       ff_hot_low and fs (miss:crossings_iip3_refused). The extracted run waits for the layout
+       (unbuilt:study:crossings). doc/crossings.rst.
+   * - 12
+     - No bench entered power-down from operation.
+     - Bench wake raises PD again at 3 us with the LO and RF on; in the crossings run hbt_vce is
+       1.342 V or less at the ten corners, the lowest drain after the edge −0.5 mV or higher, and
+       the current after it 0.36 uA or less. The drains are clamped in power-down; the wake runs
+       before and after the clamps are in doc/crossings.rst. The reversed-pull fault waits for the
+       bias layout (unbuilt:fault:pd_pull_reversed).

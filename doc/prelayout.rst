@@ -32,6 +32,9 @@ LO coupling            cap_cmim 3.0 pF (44.7 um square) from each LO pin to its 
 base bias              20 kohm rhigh from VLOCM to each base net
 bias replica           a sixth of M1, two of its 2 um fingers, on one drain (RD), under a quad of
                        four npn13G2 of Nx = 2 on the four base nets, collectors joined (RC)
+drain clamps           sg13_lv_nmos 2 um, L 0.13 um, from DP and from DN to VSS, gate on PD: in
+                       power-down they hold M1's drains at VSS, so the LO cannot pump them below
+                       it and Vce stays at VDD (doc/crossings.rst, power-down from operation)
 =====================  =====================================================================
 
 The nine bases on each LO net (eight of the core and one of the replica) present 78 fF at
@@ -84,7 +87,8 @@ VLOCM                  an npn13G2 of Nx = 1 as a diode at the reference current 
                        has 2 pF to VSS.
 power-down             one inverter. PD high pulls PG and the pass gate to VDD, which turns off
                        every mirror and the pass device, and RC and VLOCM to VSS. VGM and VAUX
-                       follow RC down through the wake filter and the divider.
+                       follow RC down through the wake filter and the divider. PD also drives
+                       the drain clamps of qmix_core.
 operating point        .nodeset lines in qmix_bias and qmix_core start Newton from the tt levels
                        with the LO off (Operating point under mismatch, below).
 =====================  =====================================================================
@@ -452,6 +456,9 @@ second         28, 1       22.60        10.96        106 %       71,632
 
 Both made 17,579 time points. The second block saves 11 % of a whole run against the first, not
 the half that the count of instances suggested: the block still adds about the core's own time.
+With the drain clamps and the wake bench's second edge (commit 18f120b, the crossings run of
+doc/crossings.rst) the CI corners give the same figures to the digits printed, except hbt_vce,
+1.341 V at ff_hot, iip3 at ss_cold, 15.00 dBm, and iip2's sample 2, 44.02 dBm.
 The fourth round of the review put the smallest set at about 31 MOS and 100 %; at 28 MOS the
 block holds no instance without a function or row (Instances of the bias block), so no further
 instance is removed to save time.
@@ -459,15 +466,20 @@ instance is removed to save time.
 Wake
 ^^^^
 
-``signoff sim signoff/qmix.toml wake --schematic`` runs benches/wake.sp for 3 us with the LO and
-the conversion bench's RF tone on throughout, and PD falling at 0.2 us. The post script forms the
-envelope sqrt(vI² + vQ²) of the differential IF outputs, takes its mean over each LO period, and
-calls its mean over the last 0.5 us the final value. t_wake_us runs from the PD edge to the last
+``signoff sim signoff/qmix.toml wake --schematic`` runs benches/wake.sp for 4 us with the LO and
+the conversion bench's RF tone on throughout, PD falling at 0.2 us and rising again at 3 us, so
+that the bench also enters power-down from operation (doc/crossings.rst gives that part and its
+figures at the ten corners). The post script forms the envelope sqrt(vI² + vQ²) of the
+differential IF outputs, takes its mean over each LO period, and calls its mean over the 0.5 us
+before the second edge the final value. t_wake_us runs from the PD edge to the last
 moment the envelope is more than 1 dB from that value. final_cg_db is the final envelope over the
-RF amplitude at the pins (over the 457 whole RF periods of the last 0.5 us), and vce_max_v the
-largest collector less emitter voltage of the 32 switch instances and the replica quad over the
-whole run. Each run took 1.5 to 2.0 minutes of one core. The figures are those of ``.ci/run`` on
-commit dd5c789.
+RF amplitude at the pins (over the 457 whole RF periods of the 0.5 us before the second edge), and
+vce_max_v the largest collector less emitter voltage of the 32 switch instances and the replica
+quad over the whole run. The table gives the figures of ``.ci/run`` on commit dd5c789, on the
+3 us record of the first bias block; each of those runs took 1.5 to 2.0 minutes of one core. On
+the 4 us record with the second bias block and the drain clamps (commit 18f120b, the crossings run
+of doc/crossings.rst) tt, ss_cold and ff_hot give 0.346, 0.742 and 0.258 us, 7.165, 7.133 and
+7.238 dB, and 1.218, 1.095 and 1.341 V.
 
 =======  =========  ===========  =========
 corner   t_wake_us  final_cg_db  vce_max_v
@@ -479,7 +491,7 @@ ff_hot   0.163      7.17         1.322
 
 wake_time (2 us or less) and wake_final_gain (6 dB or more) are met at the three corners. The
 envelope is exactly zero in power-down, where both IF outputs sit at VDD, so the 20 dB test is
-met by far. In the runs of the 4 us record at 1/32 of the LO period, before the change under Run
+met by far. In the runs of an earlier 4 us record at 1/32 of the LO period, before the change under Run
 cost, the envelope stayed below −90 dB for 0.15 us after the edge at tt and 0.25 us at ss_cold,
 while the reference started, and then came within 1 dB in a further 0.15 us at tt and 0.52 us at
 ss_cold. The analysis's wake model (doc/analysis.rst) gives 0.66, 0.99 and 0.45 us at the three
@@ -490,9 +502,9 @@ Two figures are checked by a second computation. final_cg_db comes within 0.03 d
 conversion bench at each corner (7.12, 7.10 and 7.17 dB), which measures the same gain as a DFT
 of each output instead of an envelope. vce_max_v equals the supply at each corner to within
 2 mV, as it should in power-down, where the loads hold the collectors at VDD and the pulls hold
-the emitters at VSS. In operation the largest Vce is far lower. The bench does not yet enter
-power-down from operation, which the crossings issue adds, so hbt_vce is not judged over that
-edge yet.
+the emitters at VSS. In operation the largest Vce is far lower. With the drain clamps the largest
+Vce falls 1 ns after PD falls, when the clamps' gate edge couples about 21 mV below VSS into the
+drains while the collectors are still at VDD (1.341 V at ff_hot, doc/crossings.rst).
 
 A copy of the cells without the start-up injector (``sed -e '/^XMSI2 /d'`` on
 cells/qmix_bias.spice), run at tt with the same deck through ngspice outside signoff, never
@@ -1332,6 +1344,11 @@ so they took about twice their time alone. The bias block has eight MOS instance
 before (the M3 copy, its two current sources and its five-transistor amplifier) and the replica
 one, which has not been measured apart. CI is past its hour (miss:ci_time).
 
+``.ci/run`` on a clean clone of commit 18f120b (the drain clamps and the wake bench's 4 us record),
+held to two cores with an empty HOME, took 4,175 s: the spec check 3,696 s, DRC 234 s, the fault
+450 s, and pytest 385 s beside them. The crossings run held the other six cores for its first
+52 minutes. Its wake runs took 99, 123 and 102 s at tt, ss_cold and ff_hot (file times).
+
 The runs of the second bias block were made on the eight cores of this machine, several at a
 time, so their seconds are wall time from the deck's writing to the end of its post script
 (file times, as above) with up to thirteen runs sharing eight cores, and overstate the CPU time
@@ -1344,21 +1361,33 @@ spec check, CI corners               ``signoff run signoff/qmix.toml --only    6
                                      spec``                                    
 bias_op, ten corners                 bias_op on qmix_crossings.toml            752 wall
 bias_op, 20 samples at tt            ``--samples 20 --corner tt``              1,078 wall
-conversion, 10 samples at ff_hot,    ``--samples 10 --corner ff_hot,ss_cold,   4,399 wall
-ss_cold, ss_low_passives             ss_low_passives``                         
+conversion, 10 samples at ff_hot,    ``--samples 10 --corner`` ff_hot,         4,399 wall
+ss_cold, ss_low_passives             ss_cold, ss_low_passives
 conversion, 10 samples at ff_hot     the same at ff_hot alone, 2 pF alone on   1,526 wall
 (before the VLOCM zero)              the pass gate                             
 conversion without num_threads=1     ``signoff sim signoff/qmix.toml           542 wall
                                      conversion``                              
 gm_iip3, CI corners                  ``make gm-check``'s two commands          618 wall
 op of qmix, 600 seeds, drawn cells   studies/op_convergence                    271 CPU
-op of qmix, 600 seeds, three earlier studies/op_convergence                    278, 358,
-cells of the second block                                                      499 CPU
+op of qmix, 600 seeds, three         studies/op_convergence                    278, 358,
+earlier cells of the second block                                              499 CPU
 op of qmix, 40 to 180 seeds, five    studies/op_convergence                    397 CPU
 trials of nodesets and options                                                 
 loops, three loops at ten corners    studies/bias_loops                        under 60
                                                                                wall
 cost study, both blocks              studies/bias_cost, 8 runs                 144 CPU
+crossings, every row at ten corners  ``signoff run`` on                        18,368 user
+(commit 18f120b)                     signoff/qmix_crossings.toml, ``--only     
+                                     spec -j 6``                               
+wake, 4 us record, ten corners       in the crossings run                      97 to 137
+                                                                               wall each
+wake, 4 us record, before the        ``--corner`` ff_cold_high, ff_hot,        566 wall
+clamps                               ss_cold, tt
+wake and powerdown with the clamps   ``--corner ff_cold_high,ff_hot``          281 and 15
+                                                                               wall
+wake probes at ff_cold_high, before  ngspice outside signoff, two decks        161, 170
+the clamps, pulls as drawn and                                                 wall
+reversed                                                                       
 ===================================  ========================================  ===========
 
 Cheaper runs

@@ -4,7 +4,7 @@ henquad is a Python library of SG13G2 layout primitives written on klayout.db, u
 
 The first cell built is switch_quad, one switching quad of the core. Each of its four switches is four repeated npn13G2 instances of Nx = 2 around a common emitter, and the routing of the four switches is mirrored so that their emitter, base and collector paths are equal. It sits inside an NWell isolation ring tied to VDD and a substrate ring tied to VSS.
 
-The schematics of the whole mixer are in cells/: qmix_core (the transconductor, both quads, the loads and the bias replica on the LO ladder), qmix_bias (the constant-gm reference, the VGM and VLOCM servos, the divider that takes VAUX from VGM's level, and power-down) and the top cell qmix, with gilbert_ref beside them as the comparison design. The benches in benches/ are plain ngspice decks that signoff runs at each corner. Their post scripts read the waveforms with henquad.measure and print the figures, and doc/prelayout.rst records what they gave before layout.
+The schematics of the whole mixer are in cells/: qmix_core (the transconductor, both quads, the loads, the bias replica on the LO ladder and the drains' power-down clamps), qmix_bias (the constant-gm reference, the VGM and VLOCM servos, the divider that takes VAUX from VGM's level, and power-down) and the top cell qmix, with gilbert_ref beside them as the comparison design. The benches in benches/ are plain ngspice decks that signoff runs at each corner. Their post scripts read the waveforms with henquad.measure and print the figures, and doc/prelayout.rst records what they gave before layout.
 
 The core is sized by the hand analysis in henquad.analysis. It simulates single kit devices in ngspice at the ten corners of the two limits files, fits the nmos law of the mixer paper, solves the constant-gm reference, and picks M1's density and width, the load, the instances a switch and C_WAKE from the gain, supply, headroom, imbalance and wake budgets. M3's width and VAUX, a fixed fraction of VGM, are picked from the transconductor's IIP3 in the running mixer, which studies/mgtr_in_place sweeps. `make analysis` writes the results to doc/analysis.rst and the sizes to cells/qmix_sizes.spice, which the netlists include.
 
@@ -43,6 +43,6 @@ No package had to be replaced. The hand analysis drives ngspice through spicelib
 | benches/ | ngspice testbenches and their post scripts, which run in build/venv |
 | layout/ | one KLayout script for each cell |
 | signoff/ | the configurations (qmix.toml for CI, qmix_crossings.toml for the seven crossings, both including qmix_design.toml), the locked limits copies and the pending list |
-| doc/ | the design review table, the hand analysis (analysis.rst, written by `make analysis`) and the schematic results before layout (prelayout.rst) |
-| studies/ | ngspice studies behind the design review and the MGTR sizing, run outside CI |
+| doc/ | the design review table, the hand analysis (analysis.rst, written by `make analysis`), the schematic results before layout (prelayout.rst) and every binding row at the ten corners (crossings.rst) |
+| studies/ | ngspice studies behind the design review, the MGTR sizing and the bias loops, and the table writer of doc/crossings.rst, run outside CI |
 | tests/ | pytest tests, their input cases (tests/cases) and the patches that plant faults for signoff (tests/faults) |
