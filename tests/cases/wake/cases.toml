@@ -1,10 +1,11 @@
-# envelopes of synthetic wake records, which tests/test_bench_posts.py builds with 1 ns steps, and
-# the deck's step over the last 0.55 us.
+# envelopes of synthetic wake records, which tests/test_bench_posts.py builds with 1 ns steps, the
+# deck's step over the 0.55 us before PD rises again at 3 us, and 1 ns steps from there to 4 us.
 # The envelope is its final value times 10^(level/20): asleep_db before PD falls, a ramp from -10 dB
 # at the edge to 0 dB 1 us later (1 dB low at 0.9 us after the edge), and a triangular bump of
 # bump_db at 1.8 us, 0.2 us wide on each side. The post script's mean over one LO period lags the
 # envelope by half a period, 0.55 ns. dc_fraction adds a differential DC offset to I and to Q, each
-# that fraction over sqrt(2) of the envelope, as mismatch does.
+# that fraction over sqrt(2) of the envelope, as mismatch does. After the second edge the envelope
+# is after_db, -40 dB unless a case sets it.
 
 [reference_dead]
 wakes = false
@@ -31,7 +32,7 @@ t_wake_us = 0.90055
 bump_db = 1.02
 t_wake_us = 1.60447
 
-# the record ends at 3 us, and a wake just past the 2 us of wake_time still gives a figure
+# the wake's windows end at 3 us, and a wake just past the 2 us of wake_time still gives a figure
 [settles_past_the_limit]
 bump_at_us = 2.2
 bump_db = 1.02
