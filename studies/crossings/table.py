@@ -15,6 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from henquad.analysis import corners as corner_list
+from henquad.analysis.report import table
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ("signoff/qmix.limits.toml", "signoff/qmix_rows.toml")
@@ -26,11 +27,9 @@ class TableError(Exception):
 
 @dataclass(frozen=True)
 class Row:
-    name: str
     low: float | None
     high: float | None
     unit: str
-    stretch: bool
 
     def margin(self, value):
         margins = [value - self.low] if self.low is not None else []
@@ -53,8 +52,7 @@ def rows(paths):
         for entry in data.get("spec", []):
             if "min" not in entry and "max" not in entry:
                 raise TableError(f"row {entry.get('name')} of {path} has no limit")
-            found[entry["name"]] = Row(entry["name"], entry.get("min"), entry.get("max"), entry.get("unit", ""),
-                                       entry.get("stretch", False))
+            found[entry["name"]] = Row(entry.get("min"), entry.get("max"), entry.get("unit", ""))
     return found
 
 
@@ -110,14 +108,6 @@ def tables(read, limits, names):
     return corner_lines, sample_lines
 
 
-def rst(header, lines):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
-    return "\n".join([*text, rule])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("values")
@@ -129,10 +119,12 @@ def main(argv=None):
     except (TableError, corner_list.CornerError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
-    print(rst(["row", *names, "limit", "least margin", "at"], corner_lines))
+    header = ["row", *names, "limit", "least margin", "at"]
+    print(table(header, corner_lines, [""] * len(header)), end="")
     if sample_lines:
         print()
-        print(rst(["row", "values", "limit", "least margin", "at"], sample_lines))
+        header = ["row", "values", "limit", "least margin", "at"]
+        print(table(header, sample_lines, [""] * len(header)), end="")
     return 0
 
 
