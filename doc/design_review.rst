@@ -494,6 +494,8 @@ figures of the cover are those of the whole qmix on the drawn cells (doc/prelayo
      - Not met. bias_op with 20 samples at tt gives 15.2 %. The larger amplifier, run whole on the
        same decks, gave 13.1 % over 59 samples and one sample in a second state at 95 uA, so it
        was not taken (doc/prelayout.rst, Reference accuracy, attempt d). miss:bias_reference_sigma.
+       The samples with the highest reference current saturate the switches and fail the +2 dBm
+       of iip3 under mismatch (miss:iip3_mismatch).
    * - S2
      - blocking
      - At the reference's sigma the two new rows, supply_current_mismatch and

@@ -816,26 +816,26 @@ window, where an untapered DFT is clean, the solved and untapered products of th
 samples agreed within 0.05 dB in five samples and within 0.6 dB in the two whose fifth-order
 products break the empty-bin assumption.
 
-``signoff sim signoff/qmix.toml twotone --schematic --corner tt --samples 8`` on commit dd5c789
-refuses all eight samples. At −25 dBm a tone the present MGTR puts the products between 2.7 dB
-under and 19.2 dB over the nominal floor of −103.3 dBc, which is the bias still settling beside the
-product bins, not a numerical floor. The figure at −15 dBm alone, referred to −15 dBm, and the IM5
-products (100 kHz and 1.1 MHz, untapered in the second window) were read from the same records by
-studies/twotone_levels/read.py. They are below, against the first MGTR's two-level figures on the
-same seeds, on commit 0b87291.
+``signoff sim signoff/qmix.toml twotone --schematic --corner tt --samples 8`` on commit dd5c789,
+the redrawn MGTR on the first bias block, refuses all eight samples. At −25 dBm a tone the products
+stand between 2.7 dB under and 19.2 dB over the nominal floor of −103.3 dBc, which is the bias still
+settling beside the product bins, not a numerical floor. The figure at −15 dBm alone, referred to
+−15 dBm, and the IM5 products (100 kHz and 1.1 MHz, untapered in the second window) were read from
+the same records by studies/twotone_levels/read.py. They are below, against the first MGTR's
+two-level figures on the same seeds, on commit 0b87291. Every column is the first bias block's.
 
-======  ===================  ==========================  ==============================
-sample  first MGTR (dBm)     present, −15 dBm alone      IM5 under IM3, present (dB)
-======  ===================  ==========================  ==============================
-1       13.34                19.86                       20.9
-2       13.58                21.50                       30.7
-3       14.77                23.67                       4.7
-4       16.56                18.22                       31.9
-5       14.64                10.33                       7.4
-6       14.77                26.08                       8.2
-7       14.43                17.58                       23.8
-8       refused, 4.11 dB/dB  7.43                        8.6
-======  ===================  ==========================  ==============================
+======  ===================  ===============================  ==================
+sample  first MGTR (dBm)     first bias block, −15 dBm alone  IM5 under IM3 (dB)
+======  ===================  ===============================  ==================
+1       13.34                19.86                            20.9
+2       13.58                21.50                            30.7
+3       14.77                23.67                            4.7
+4       16.56                18.22                            31.9
+5       14.64                10.33                            7.4
+6       14.77                26.08                            8.2
+7       14.43                17.58                            23.8
+8       refused, 4.11 dB/dB  7.43                             8.6
+======  ===================  ===============================  ==================
 
 Sample 8 stays under the +8 dBm of iip3_stretch, and in five samples the fifth-order products
 stand within 25 dB of IM3 at −15 dBm, so a single level would not measure third order there.
@@ -844,8 +844,9 @@ VGM, VAUX and VLOCM held by sources at their nominal values the two-level figure
 14.37 dBm with slopes of 3.01 to 3.02, with VLOCM alone held it reached 12.25 dBm, and with M3's
 gates on VSS it stayed at 12.61 dBm. That sample's bias block puts VLOCM 71 mV and VGM 22 mV above
 nominal and draws 2.73 mA, and the IF tone's third harmonic rises from −66 to −50 dBc, so the
-distortion comes from the switches' headroom under the bias block's mismatch, which the second bias
-block is to mend (miss:iip3_mismatch, miss:bias_mismatch).
+distortion comes from the switches' headroom under the bias block's mismatch. On the second bias
+block the samples with the highest reference current fail the +2 dBm of iip3 under mismatch, their
+switches saturating (miss:iip3_mismatch, miss:bias_reference_sigma).
 
 The one-level rule was tried on the CI corners of commit dd5c789 (the twotone records of
 ``.ci/run`` on a clean clone, read by studies/twotone_levels/read.py) and on the samples above.
